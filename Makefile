@@ -3,6 +3,7 @@
 # ==============================================================================
 
 SHELL      := /bin/bash
+.SECONDEXPANSION:
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/seatune.toml
@@ -13,11 +14,16 @@ CELLS      := seatune_ta seatune_ccii seatune_camp seatune_cap \
               seatune_ref seatune_bias seatune_buf
 NETLISTS   := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all setup netlists schematics symbols sim typ mismatch test check signoff clean
+.PHONY: all setup netlists layout figures schematics symbols sim typ mismatch test check signoff clean
 
 BENCHES    := ap lp thd idd wake buf tl servo job noise
 
-all: netlists
+# The drawn conveyor core
+DRAWN      := seatune_ta seatune_ccii seatune_camp
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+
+all: netlists layout
 
 # ---- set-up -----------------------------------------------------------------
 
@@ -37,6 +43,28 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' \
 	    $(@D)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# ---- layout -------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Each script reads its device sizes from the schematic netlist and writes
+# the .mag and GDS files into its own folder.
+build/layout/%.gds: layout/$$(notdir $$*).tcl layout/core.tcl build/netlists/$$(notdir $$*).spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/$(notdir $*).tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# The drawn core side by side, for the datasheet
+FIGURES    := doc/figures/core_layout.png
+
+figures: $(FIGURES)
+
+doc/figures/core_layout.png: tools/layout_png.py $(LAYOUTS)
+	$(PYTHON_EXE) tools/layout_png.py $@ $(LAYOUTS)
 
 # ---- simulation ---------------------------------------------------------------
 
@@ -74,12 +102,20 @@ mismatch: setup netlists
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Every configuration in signoff/: the macro's models one and each drawn
+# block's analog one. Each run's log lands in build/signoff-NAME.log.
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The pending list is printed whatever the verdict.
-check: test netlists
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+signoff: netlists layout
+	@set -o pipefail; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
+	done; exit $$status
+
+# The pending list is printed whatever the verdicts.
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:
@@ -88,9 +124,9 @@ clean:
 # ---- generated schematics and symbols ---------------------------------------------
 
 schematics:
-	$(PYTHON) tools/bias_schematic.py cells/seatune_bias.sch
-	$(PYTHON) tools/ref_schematic.py > cells/seatune_ref.sch
+	$(PYTHON) cells/bias_schematic.py cells/seatune_bias.sch
+	$(PYTHON) cells/ref_schematic.py > cells/seatune_ref.sch
 
 
 symbols:
-	$(PYTHON) tools/make_symbol.py $(CELLS:%=cells/%.sch)
+	$(PYTHON) cells/make_symbol.py $(CELLS:%=cells/%.sch)

@@ -36,6 +36,8 @@ set num_threads=1
 op
 let o_minus_vin_mv = 1000*(v(xdut.o)-v(vin))
 print o_minus_vin_mv
+let vout_offset_mv = 1000*(v(vout)-v(vin))
+print vout_offset_mv
 ac dec 50 1e4 1e9
 let mag_db = db(v(vout)/v(vin))
 let phase_x = 180/pi*cph(v(xdut.x)/v(vin))

@@ -35,6 +35,8 @@ set num_threads=1
 op
 let o_minus_vin_mv = 1000*(v(xdut.o)-v(vin))
 print o_minus_vin_mv
+let vout_offset_mv = 1000*(v(vout)-v(vin))
+print vout_offset_mv
 
 * every code at 100 kHz, the worst is picked by the post script
 foreach code 0 1 2 3 4 5 6 7

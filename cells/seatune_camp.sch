@@ -19,17 +19,17 @@ C {ipin.sym} -380 -400 0 0 {name=p9 lab=PD}
 C {ipin.sym} -380 -370 0 0 {name=p10 lab=PDB}
 
 T {Input units} -400 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -200 0 0 {name=MI1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -200 0 0 {name=MI1 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 1 {name=l1 lab=IN}
 C {lab_pin.sym} -320 -200 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} -280 -170 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -280 -200 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -50 0 0 {name=MI2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -50 0 0 {name=MI2 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -80 0 1 {name=l5 lab=IN}
 C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} -280 -20 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -280 -50 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=MI3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=MI3 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 70 0 1 {name=l9 lab=IN}
 C {lab_pin.sym} -320 100 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} -280 130 0 1 {name=l11 lab=VSS}
@@ -37,42 +37,42 @@ C {lab_pin.sym} -280 100 0 1 {name=l12 lab=VSS}
 T {three diode units at Iu each, short L for a GHz pole} -250 150 0 0 0.2 0.2 {}
 
 T {Output units} 0 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MO0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MO0 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=D0}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=IN}
 C {lab_pin.sym} 20 -170 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 -200 0 0 {name=MO1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -200 0 0 {name=MO1 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -230 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} 130 -200 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 170 -170 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 170 -200 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MO2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MO2 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l21 lab=D2}
 C {lab_pin.sym} 280 -200 0 0 {name=l22 lab=IN}
 C {lab_pin.sym} 320 -170 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 -200 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 -200 0 0 {name=MO3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 -200 0 0 {name=MO3 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -230 0 1 {name=l25 lab=D2}
 C {lab_pin.sym} 430 -200 0 0 {name=l26 lab=IN}
 C {lab_pin.sym} 470 -170 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 470 -200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MO4 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MO4 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l29 lab=D4}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} 620 -170 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 -200 0 0 {name=MO5 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 -200 0 0 {name=MO5 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 1 {name=l33 lab=D4}
 C {lab_pin.sym} 730 -200 0 0 {name=l34 lab=IN}
 C {lab_pin.sym} 770 -170 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 770 -200 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=MO6 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=MO6 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l37 lab=D4}
 C {lab_pin.sym} 880 -200 0 0 {name=l38 lab=IN}
 C {lab_pin.sym} 920 -170 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 920 -200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -200 0 0 {name=MO7 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -200 0 0 {name=MO7 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -230 0 1 {name=l41 lab=D4}
 C {lab_pin.sym} 1030 -200 0 0 {name=l42 lab=IN}
 C {lab_pin.sym} 1070 -170 0 1 {name=l43 lab=VSS}
@@ -81,12 +81,12 @@ T {unit 0 fixed, 1, 2 and 4 units by B0, B1, B2, same size as the input units} 0
 
 T {Drain steering, to the cascode or to VDD} 0 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -450 0 0 {name=MS0 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -480 0 1 {name=l45 lab=SUM}
+C {lab_pin.sym} 20 -480 0 1 {name=l45 lab=S0}
 C {lab_pin.sym} -20 -450 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 20 -420 0 1 {name=l47 lab=D0}
 C {lab_pin.sym} 20 -450 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 -450 0 0 {name=MS1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 -480 0 1 {name=l49 lab=SUM}
+C {lab_pin.sym} 170 -480 0 1 {name=l49 lab=S1}
 C {lab_pin.sym} 130 -450 0 0 {name=l50 lab=B0}
 C {lab_pin.sym} 170 -420 0 1 {name=l51 lab=D1}
 C {lab_pin.sym} 170 -450 0 1 {name=l52 lab=VSS}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 130 -600 0 0 {name=l54 lab=B0B}
 C {lab_pin.sym} 170 -570 0 1 {name=l55 lab=D1}
 C {lab_pin.sym} 170 -600 0 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -450 0 0 {name=MS2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -480 0 1 {name=l57 lab=SUM}
+C {lab_pin.sym} 320 -480 0 1 {name=l57 lab=S2}
 C {lab_pin.sym} 280 -450 0 0 {name=l58 lab=B1}
 C {lab_pin.sym} 320 -420 0 1 {name=l59 lab=D2}
 C {lab_pin.sym} 320 -450 0 1 {name=l60 lab=VSS}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 280 -600 0 0 {name=l62 lab=B1B}
 C {lab_pin.sym} 320 -570 0 1 {name=l63 lab=D2}
 C {lab_pin.sym} 320 -600 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -450 0 0 {name=MS4 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 -480 0 1 {name=l65 lab=SUM}
+C {lab_pin.sym} 470 -480 0 1 {name=l65 lab=S4}
 C {lab_pin.sym} 430 -450 0 0 {name=l66 lab=B2}
 C {lab_pin.sym} 470 -420 0 1 {name=l67 lab=D4}
 C {lab_pin.sym} 470 -450 0 1 {name=l68 lab=VSS}
@@ -116,12 +116,6 @@ C {lab_pin.sym} 430 -600 0 0 {name=l70 lab=B2B}
 C {lab_pin.sym} 470 -570 0 1 {name=l71 lab=D4}
 C {lab_pin.sym} 470 -600 0 1 {name=l72 lab=VSS}
 T {switches scale with the units they carry, rated L, unit 0 always on to match VDS} 0 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -450 0 0 {name=MCAS l=0.6u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -480 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 680 -450 0 0 {name=l74 lab=VCASN}
-C {lab_pin.sym} 720 -420 0 1 {name=l75 lab=SUM}
-C {lab_pin.sym} 720 -450 0 1 {name=l76 lab=VSS}
-T {common cascode, wide, holds the unit drains near the input diodes' VDS} 750 -460 0 0 0.2 0.2 {}
 
 T {Code inverters} 1000 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -600 0 0 {name=MIP0 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -185,17 +179,17 @@ C {lab_pin.sym} 2280 -600 0 0 {name=l118 lab=PV}
 C {lab_pin.sym} 2320 -630 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 2320 -600 0 1 {name=l120 lab=VDD}
 T {one Iu into the cascode bias} 2350 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -350 0 0 {name=MV1 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -350 0 0 {name=MV1 l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -380 0 1 {name=l121 lab=VCASN}
 C {lab_pin.sym} 2280 -350 0 0 {name=l122 lab=VCASN}
-C {lab_pin.sym} 2320 -320 0 1 {name=l123 lab=VM}
+C {lab_pin.sym} 2320 -320 0 1 {name=l123 lab=VMS}
 C {lab_pin.sym} 2320 -350 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -200 0 0 {name=MV2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -200 0 0 {name=MV2 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -230 0 1 {name=l125 lab=VM}
 C {lab_pin.sym} 2280 -200 0 0 {name=l126 lab=VM}
 C {lab_pin.sym} 2320 -170 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2320 -200 0 1 {name=l128 lab=VSS}
-T {MV1 matches the cascode at 4 Iu, MV2 an input unit} 2350 -210 0 0 0.2 0.2 {}
+T {MV1 matches a group cascode, MV2 an input unit} 2350 -210 0 0 0.2 0.2 {}
 
 T {Power-down clamps} 2600 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -200 0 0 {name=MC1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -219,7 +213,7 @@ C {lab_pin.sym} 2580 -600 0 0 {name=l142 lab=PDB}
 C {lab_pin.sym} 2620 -630 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 2620 -600 0 1 {name=l144 lab=VDD}
 T {rated lengths, gates swing rail to rail} 2600 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -200 0 0 {name=MV0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -200 0 0 {name=MV0 l=1.2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -230 0 1 {name=l200 lab=PV}
 C {lab_pin.sym} 2480 -200 0 0 {name=l201 lab=IN}
 C {lab_pin.sym} 2520 -170 0 1 {name=l202 lab=VSS}
@@ -235,3 +229,29 @@ C {lab_pin.sym} 2820 -830 0 1 {name=l208 lab=VDD}
 C {lab_pin.sym} 2780 -800 0 0 {name=l209 lab=PDB}
 C {lab_pin.sym} 2820 -770 0 1 {name=l210 lab=PV}
 C {lab_pin.sym} 2820 -800 0 1 {name=l211 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -750 0 0 {name=MCAS0 l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -780 0 1 {name=l212 lab=OUT}
+C {lab_pin.sym} 680 -750 0 0 {name=l213 lab=VCASN}
+C {lab_pin.sym} 720 -720 0 1 {name=l214 lab=S0}
+C {lab_pin.sym} 720 -750 0 1 {name=l215 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 -750 0 0 {name=MCAS1 l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -780 0 1 {name=l216 lab=OUT}
+C {lab_pin.sym} 830 -750 0 0 {name=l217 lab=VCASN}
+C {lab_pin.sym} 870 -720 0 1 {name=l218 lab=S1}
+C {lab_pin.sym} 870 -750 0 1 {name=l219 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -750 0 0 {name=MCAS2 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -780 0 1 {name=l220 lab=OUT}
+C {lab_pin.sym} 980 -750 0 0 {name=l221 lab=VCASN}
+C {lab_pin.sym} 1020 -720 0 1 {name=l222 lab=S2}
+C {lab_pin.sym} 1020 -750 0 1 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 -750 0 0 {name=MCAS4 l=0.6u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 -780 0 1 {name=l224 lab=OUT}
+C {lab_pin.sym} 1130 -750 0 0 {name=l225 lab=VCASN}
+C {lab_pin.sym} 1170 -720 0 1 {name=l226 lab=S4}
+C {lab_pin.sym} 1170 -750 0 1 {name=l227 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -50 0 0 {name=MVS l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -80 0 1 {name=l228 lab=VMS}
+C {lab_pin.sym} 2280 -50 0 0 {name=l229 lab=VDD}
+C {lab_pin.sym} 2320 -20 0 1 {name=l230 lab=VM}
+C {lab_pin.sym} 2320 -50 0 1 {name=l231 lab=VSS}
+T {replica of an on switch} 2350 -60 0 0 0.2 0.2 {}

@@ -28,13 +28,13 @@ C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=IRX}
 C {lab_pin.sym} -280 -20 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -280 -50 0 1 {name=l8 lab=VSS}
 T {Iset_Rx diode, sixteen 2/4 um fingers in strong inversion for matching} -250 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -200 0 0 {name=MR3 l=4u w=18u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -200 0 0 {name=MR3 l=4u w=18.9u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l9 lab=N2}
 C {lab_pin.sym} -120 -200 0 0 {name=l10 lab=IRX}
 C {lab_pin.sym} -80 -170 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -80 -200 0 1 {name=l12 lab=VSS}
-T {follower sinks, nine fingers each, 9/16 Iset_Rx a follower} -50 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -50 0 0 {name=MR4 l=4u w=18u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower sinks, nine 2.1 um fingers against sixteen 2 um, 0.59 Iset_Rx a follower, sets gm Rx} -50 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -50 0 0 {name=MR4 l=4u w=18.9u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -80 0 1 {name=l13 lab=NB}
 C {lab_pin.sym} -120 -50 0 0 {name=l14 lab=IRX}
 C {lab_pin.sym} -80 -20 0 1 {name=l15 lab=VSS}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 1620 -630 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1580 -600 0 0 {name=l54 lab=D3}
 C {lab_pin.sym} 1620 -570 0 1 {name=l55 lab=A3}
 C {lab_pin.sym} 1620 -600 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=MN5 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 0 0 {name=MN5 l=0.9u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l57 lab=N5}
 C {lab_pin.sym} 1580 -300 0 0 {name=l58 lab=N5}
 C {lab_pin.sym} 1620 -270 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1620 -300 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -300 0 0 {name=MN5Z l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -300 0 0 {name=MN5Z l=0.9u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l61 lab=Z}
 C {lab_pin.sym} 1780 -300 0 0 {name=l62 lab=N5}
 C {lab_pin.sym} 1820 -270 0 1 {name=l63 lab=VSS}

@@ -73,7 +73,7 @@ T {Diode loads and gain-2 mirrors} 500 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=MP1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l50 lab=N1}
-C {lab_pin.sym} 620 -570 0 1 {name=l51 lab=N1}
+C {lab_pin.sym} 620 -570 0 1 {name=l51 lab=P1}
 C {lab_pin.sym} 620 -600 0 1 {name=l52 lab=VDD}
 T {single diode, L = 1 um for matching} 650 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MP1O1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -170,25 +170,20 @@ C {lab_pin.sym} 2380 -600 0 0 {name=l118 lab=PDB}
 C {lab_pin.sym} 2420 -570 0 1 {name=l119 lab=VPC}
 C {lab_pin.sym} 2420 -600 0 1 {name=l120 lab=VDD}
 T {minimum rated lengths, gates swing rail to rail} 2000 -110 0 0 0.2 0.2 {}
+T {Precharge switches}  1950 180 0 0 0.3 0.3 {}
 T {Cascode bias stacks} 50 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MPS1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MPS1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l201 lab=VDD}
-C {lab_pin.sym} 80 300 0 0 {name=l202 lab=VPA}
-C {lab_pin.sym} 120 330 0 1 {name=l203 lab=VPA}
+C {lab_pin.sym} 80 300 0 0 {name=l202 lab=VPC}
+C {lab_pin.sym} 120 330 0 1 {name=l203 lab=VPC}
 C {lab_pin.sym} 120 300 0 1 {name=l204 lab=VDD}
-T {matches MP1} 150 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 450 0 0 {name=MPS2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 420 0 1 {name=l205 lab=VPA}
-C {lab_pin.sym} 80 450 0 0 {name=l206 lab=VPC}
-C {lab_pin.sym} 120 480 0 1 {name=l207 lab=VPC}
-C {lab_pin.sym} 120 450 0 1 {name=l208 lab=VDD}
-T {matches MPC, so PC sits one VSG below VDD} 150 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MPB3 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak diode, PC sits about 3 Vov below VDD} 150 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MPB3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l209 lab=VDD}
-C {lab_pin.sym} 480 300 0 0 {name=l210 lab=VPA}
+C {lab_pin.sym} 480 300 0 0 {name=l210 lab=VPC}
 C {lab_pin.sym} 520 330 0 1 {name=l211 lab=VNC}
 C {lab_pin.sym} 520 300 0 1 {name=l212 lab=VDD}
-T {copies the stack current} 550 290 0 0 0.2 0.2 {}
+T {matches MPS1} 550 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 450 0 0 {name=MNS2 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 420 0 1 {name=l213 lab=VNC}
 C {lab_pin.sym} 480 450 0 0 {name=l214 lab=VNC}
@@ -201,8 +196,31 @@ C {lab_pin.sym} 480 600 0 0 {name=l218 lab=VNS}
 C {lab_pin.sym} 520 630 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 520 600 0 1 {name=l220 lab=VSS}
 T {matches MN3, so NC sits one VGS above VSS} 550 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -600 0 0 {name=MC7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -630 0 1 {name=l221 lab=VDD}
-C {lab_pin.sym} 2580 -600 0 0 {name=l222 lab=PDB}
-C {lab_pin.sym} 2620 -570 0 1 {name=l223 lab=VPA}
-C {lab_pin.sym} 2620 -600 0 1 {name=l224 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -450 0 0 {name=MP1C l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -480 0 1 {name=l225 lab=P1}
+C {lab_pin.sym} 580 -450 0 0 {name=l226 lab=VPC}
+C {lab_pin.sym} 620 -420 0 1 {name=l227 lab=N1}
+C {lab_pin.sym} 620 -450 0 1 {name=l228 lab=VDD}
+T {diode-side cascode, P1 tracks PC} 650 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MSON l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l229 lab=INP}
+C {lab_pin.sym} 1980 300 0 0 {name=l230 lab=PD}
+C {lab_pin.sym} 2020 330 0 1 {name=l231 lab=INN}
+C {lab_pin.sym} 2020 300 0 1 {name=l232 lab=VSS}
+T {O to VIN in power-down, so the TA wakes balanced} 2050 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MSOP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 1 {name=l233 lab=INN}
+C {lab_pin.sym} 2180 300 0 0 {name=l234 lab=PDB}
+C {lab_pin.sym} 2220 330 0 1 {name=l235 lab=INP}
+C {lab_pin.sym} 2220 300 0 1 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 450 0 0 {name=MSXN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 420 0 1 {name=l237 lab=ZC}
+C {lab_pin.sym} 1980 450 0 0 {name=l238 lab=PD}
+C {lab_pin.sym} 2020 480 0 1 {name=l239 lab=INN}
+C {lab_pin.sym} 2020 450 0 1 {name=l240 lab=VSS}
+T {X to VIN in power-down, so VOUT wakes at its level} 2050 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 450 0 0 {name=MSXP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 420 0 1 {name=l241 lab=INN}
+C {lab_pin.sym} 2180 450 0 0 {name=l242 lab=PDB}
+C {lab_pin.sym} 2220 480 0 1 {name=l243 lab=ZC}
+C {lab_pin.sym} 2220 450 0 1 {name=l244 lab=VDD}

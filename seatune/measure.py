@@ -183,6 +183,26 @@ def settle_time(t, vin, vout, frequency, start, tolerance_deg, settled_periods=4
     return float((outside[-1] + 1) * period)
 
 
+def excursion(t, vout, frequency, start, settled_periods=4):
+    """Largest swing of vout outside its settled band once it has entered it.
+
+    The band is the mean of the last settled_periods periods plus or minus the
+    fitted amplitude there. Time before vout first enters the band is left
+    out, because the output is undriven at first.
+    """
+    period = 1.0 / frequency
+    settled = window(t, t[-1] - settled_periods * period, t[-1])
+    amplitude, _, _, _ = sine_fit(t[settled], vout[settled], frequency)
+    level = float(np.mean(vout[settled]))
+
+    after = t >= start
+    outside = np.abs(vout[after] - level) - amplitude
+    inside = np.flatnonzero(outside <= 0)
+    if len(inside) == 0:
+        raise ValueError("output never enters its settled band")
+    return float(max(np.max(outside[inside[0]:]), 0.0))
+
+
 # ---- picking and logs -----------------------------------------------------------
 
 def checked(values):
@@ -262,13 +282,15 @@ def command_phase(args):
 
 
 def command_settle(args):
-    times = []
+    times, swings = [], []
     for name in args.files:
         columns = read_columns(run_path(name))
-        times.append(settle_time(column(columns, "time"), column(columns, args.input),
-                                 column(columns, args.output), args.frequency,
+        t, vout = column(columns, "time"), column(columns, args.output)
+        times.append(settle_time(t, column(columns, args.input), vout, args.frequency,
                                  args.start, args.tolerance, args.settled_periods))
-    return [("settle_us", largest(times) * 1e6)]
+        swings.append(excursion(t, vout, args.frequency, args.start, args.settled_periods))
+    return [("settle_us", largest(times) * 1e6),
+            ("excursion_mv", largest(swings) * 1e3)]
 
 
 def command_worst(args):

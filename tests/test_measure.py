@@ -191,6 +191,51 @@ def test_settle_command_takes_worse_file_in_either_order(tmp_path, capsys, monke
     assert crossing_us <= results[0] <= crossing_us + 0.25
 
 
+def spiked_tone(spike, start=1e-6, frequency=4e6, stop=4e-6, step=1e-9):
+    """A 40 mV tone at 1.1 V, undriven at 2.5 V until start + 0.1 us, with a
+    50 ns step of spike volts above the band at start + 0.5 us."""
+    t = np.arange(0, stop + step / 2, step)
+    vin  = 1.65 + 0.05 * np.sin(2 * math.pi * frequency * t)
+    vout = 1.1 + 0.04 * np.sin(2 * math.pi * frequency * t)
+    vout[t < start + 0.1e-6] = 2.5
+    pulse = (t >= start + 0.5e-6) & (t < start + 0.55e-6)
+    vout[pulse] = 1.1 + 0.04 + spike
+    return t, vin, vout
+
+
+@pytest.mark.parametrize("spike", [0.3, 0.6])
+def test_excursion_known_spike(spike):
+    t, _, vout = spiked_tone(spike)
+    assert measure.excursion(t, vout, 4e6, 1e-6) == pytest.approx(spike, abs=2e-3)
+
+
+def test_excursion_of_settled_tone_is_zero():
+    t, _, vout = two_tones(-90.0, stop=4e-6)
+    assert measure.excursion(t, vout, 4e6, 1e-6) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_excursion_start_after_record_fails():
+    t, _, vout = spiked_tone(0.3)
+    with pytest.raises(ValueError):
+        measure.excursion(t, vout, 4e6, 5e-6)
+
+
+def test_settle_command_takes_larger_excursion_in_either_order(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, spike in [("low.txt", 0.6), ("high.txt", 0.3)]:
+        t, vin, vout = spiked_tone(spike)
+        write_data(tmp_path / name, t, {"v(vin)": vin, "v(vout)": vout})
+
+    results = []
+    for files in (["low.txt", "high.txt"], ["high.txt", "low.txt"]):
+        status, result = run_main(capsys, "settle", *files, "--frequency", 4e6,
+                                  "--start", 1e-6, "--tolerance", 3)
+        assert status == 0
+        results.append(result["excursion_mv"])
+    assert results[0] == results[1]
+    assert results[0] == pytest.approx(600, abs=2)
+
+
 # ---- worst and largest ----------------------------------------------------------
 
 @pytest.mark.parametrize("values", [[0.2, -0.4], [-0.4, 0.2]])

@@ -2,7 +2,7 @@
 # sheet.py  xschem sheet writer shared by the schematic generators
 # ==============================================================================
 """Lines of an xschem schematic: kit devices with a label on each terminal and a
-note beside each device. tools/bias_schematic.py and tools/ref_schematic.py type
+note beside each device. cells/bias_schematic.py and cells/ref_schematic.py type
 out their cells with it.
 """
 
