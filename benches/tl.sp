@@ -124,7 +124,7 @@ ac lin 1 1e5 1e5
 let b_code0 = mag(i(vo))
 print b_code0
 
-* Rx in low-pass mode
+* Rx and the y to x gain in low-pass mode
 alterparam code=2
 alterparam lp=1
 reset
@@ -133,6 +133,11 @@ ac lin 1 1e5 1e5
 let rx_lp = vm(x)
 let gmrx_lp = $gm_keep*rx_lp
 print gmrx_lp
+alter ix acmag=0
+alter vy acmag=1
+ac lin 1 1e5 1e5
+let y_to_x_lp = vm(x)
+print y_to_x_lp
 
 let peak_db = $peak_yx
 if $peak_code0 > peak_db

@@ -149,6 +149,8 @@ def build():
                 "gate clamp, L for rail swing")
     sh.nmos(x + 2 * pitch, y, "dump", "dump", "VSS", "VSS", "10u", "1u",
             "dump diode, as a receiving block")
+    sh.capacitor(x + 3 * pitch, y, "ITA", "VSS", "45e-6", "45e-6",
+                 "3 pF slows ITA to the IRX line's rise, so the x stage is biased before the TA drives X")
 
     # ---- power-down input ---------------------------------------------------------------
     x, y = 0, 6000

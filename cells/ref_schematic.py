@@ -28,7 +28,7 @@ GROUPS = [
         ("p", "MPB", "16u", "8u", 2, "PB", "PB", "VDD", "VDD", "PMOS line diode, 2 units of 2.5 uA"),
         ("n", "MNV", "10u", "8u", 5, "VB", "IIN", "VSS", "VSS", "dV sink, 5 uA, matches MPV"),
         ("p", "MPV", "16u", "8u", 2, "VA", "PB", "VDD", "VDD", "dV source, 5 uA through RV1 to RV8"),
-        ("n", "MNT", "13.72u", "8u", 7, "NA", "IIN", "VSS", "VSS", "target, 6.86 uA, sets the pole"),
+        ("n", "MNT", "14.14u", "8u", 7, "NA", "IIN", "VSS", "VSS", "target, 7.07 uA, sets the pole"),
         ("p", "MPZA", "8u", "8u", 1, "NA", "PB", "VDD", "VDD", "standing current, defines NA and NB at start"),
         ("p", "MPZB", "8u", "8u", 1, "NB", "PB", "VDD", "VDD", "standing current, defines NA and NB at start"),
     ]),

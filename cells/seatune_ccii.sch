@@ -17,24 +17,24 @@ C {ipin.sym} -380 -460 0 0 {name=p7 lab=PD}
 C {ipin.sym} -380 -430 0 0 {name=p8 lab=PDB}
 
 T {Follower bias} -400 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -200 0 0 {name=MR1 l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -200 0 0 {name=MR1 l=2.8u w=22.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 1 {name=l1 lab=IRX}
 C {lab_pin.sym} -320 -200 0 0 {name=l2 lab=IRX}
 C {lab_pin.sym} -280 -170 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -280 -200 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -50 0 0 {name=MR2 l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -50 0 0 {name=MR2 l=2.8u w=22.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -80 0 1 {name=l5 lab=IRX}
 C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=IRX}
 C {lab_pin.sym} -280 -20 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -280 -50 0 1 {name=l8 lab=VSS}
-T {Iset_Rx diode, sixteen 2/4 um fingers in strong inversion for matching} -250 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -200 0 0 {name=MR3 l=4u w=18.9u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Iset_Rx diode, sixteen 2.8/2.8 um fingers, vdsat 0.3 V leaves MR3 headroom at the low-pass current} -250 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -200 0 0 {name=MR3 l=2.8u w=26.46u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l9 lab=N2}
 C {lab_pin.sym} -120 -200 0 0 {name=l10 lab=IRX}
 C {lab_pin.sym} -80 -170 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -80 -200 0 1 {name=l12 lab=VSS}
-T {follower sinks, nine 2.1 um fingers against sixteen 2 um, 0.59 Iset_Rx a follower, sets gm Rx} -50 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -50 0 0 {name=MR4 l=4u w=18.9u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower sinks, nine 2.94 um fingers against sixteen 2.8 um, 0.59 Iset_Rx a follower, sets gm Rx} -50 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -50 0 0 {name=MR4 l=2.8u w=26.46u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -80 0 1 {name=l13 lab=NB}
 C {lab_pin.sym} -120 -50 0 0 {name=l14 lab=IRX}
 C {lab_pin.sym} -80 -20 0 1 {name=l15 lab=VSS}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 2020 -1030 0 1 {name=l129 lab=P6}
 C {lab_pin.sym} 1980 -1000 0 0 {name=l130 lab=VCN}
 C {lab_pin.sym} 2020 -970 0 1 {name=l131 lab=A4}
 C {lab_pin.sym} 2020 -1000 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -850 0 0 {name=MR7 l=4u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -850 0 0 {name=MR7 l=2.8u w=14u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -880 0 1 {name=l133 lab=VCP}
 C {lab_pin.sym} 2280 -850 0 0 {name=l134 lab=IRX}
 C {lab_pin.sym} 2320 -820 0 1 {name=l135 lab=VSS}

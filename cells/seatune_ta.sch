@@ -110,12 +110,12 @@ C {lab_pin.sym} 1720 -570 0 1 {name=l75 lab=N3}
 C {lab_pin.sym} 1720 -600 0 1 {name=l76 lab=VDD}
 T {gain 2 into the NMOS mirror} 1750 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MN3A l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -230 0 1 {name=l77 lab=N3}
+C {lab_pin.sym} 1520 -230 0 1 {name=l77 lab=N3S}
 C {lab_pin.sym} 1480 -200 0 0 {name=l78 lab=N3}
 C {lab_pin.sym} 1520 -170 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1520 -200 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -50 0 0 {name=MN3B l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -80 0 1 {name=l81 lab=N3}
+C {lab_pin.sym} 1520 -80 0 1 {name=l81 lab=N3S}
 C {lab_pin.sym} 1480 -50 0 0 {name=l82 lab=N3}
 C {lab_pin.sym} 1520 -20 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1520 -50 0 1 {name=l84 lab=VSS}
@@ -172,30 +172,24 @@ C {lab_pin.sym} 2420 -600 0 1 {name=l120 lab=VDD}
 T {minimum rated lengths, gates swing rail to rail} 2000 -110 0 0 0.2 0.2 {}
 T {Precharge switches}  1950 180 0 0 0.3 0.3 {}
 T {Cascode bias stacks} 50 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MPS1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MPS1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} 80 300 0 0 {name=l202 lab=VPC}
 C {lab_pin.sym} 120 330 0 1 {name=l203 lab=VPC}
 C {lab_pin.sym} 120 300 0 1 {name=l204 lab=VDD}
-T {weak diode, PC sits about 3 Vov below VDD} 150 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MPB3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak diode at five times the cascodes' density, PC sits about 1.2 Vov below VDD} 150 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MPB3 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l209 lab=VDD}
-C {lab_pin.sym} 480 300 0 0 {name=l210 lab=VPC}
+C {lab_pin.sym} 480 300 0 0 {name=l210 lab=VPA}
 C {lab_pin.sym} 520 330 0 1 {name=l211 lab=VNC}
 C {lab_pin.sym} 520 300 0 1 {name=l212 lab=VDD}
-T {matches MPS1} 550 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 450 0 0 {name=MNS2 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 420 0 1 {name=l213 lab=VNC}
-C {lab_pin.sym} 480 450 0 0 {name=l214 lab=VNC}
-C {lab_pin.sym} 520 480 0 1 {name=l215 lab=VNS}
-C {lab_pin.sym} 520 450 0 1 {name=l216 lab=VSS}
-T {matches MNC} 550 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MNS1 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 1 {name=l217 lab=VNS}
-C {lab_pin.sym} 480 600 0 0 {name=l218 lab=VNS}
+T {copies MT4 into the NMOS cascode stack} 550 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MNS1 l=2.4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=l217 lab=VNC}
+C {lab_pin.sym} 480 600 0 0 {name=l218 lab=VNC}
 C {lab_pin.sym} 520 630 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 520 600 0 1 {name=l220 lab=VSS}
-T {matches MN3, so NC sits one VGS above VSS} 550 590 0 0 0.2 0.2 {}
+T {weak diode at six times the cascodes' density, NC sits about 1.45 Vov above VSS} 550 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -450 0 0 {name=MP1C l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 1 {name=l225 lab=P1}
 C {lab_pin.sym} 580 -450 0 0 {name=l226 lab=VPC}
@@ -224,3 +218,26 @@ C {lab_pin.sym} 2220 420 0 1 {name=l241 lab=INN}
 C {lab_pin.sym} 2180 450 0 0 {name=l242 lab=PDB}
 C {lab_pin.sym} 2220 480 0 1 {name=l243 lab=ZC}
 C {lab_pin.sym} 2220 450 0 1 {name=l244 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -50 0 0 {name=MT4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -80 0 1 {name=l245 lab=VPA}
+C {lab_pin.sym} 80 -50 0 0 {name=l246 lab=ITA}
+C {lab_pin.sym} 120 -20 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 120 -50 0 1 {name=l248 lab=VSS}
+T {one tail unit for the NMOS cascode bias} 150 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MPS2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=l249 lab=VDD}
+C {lab_pin.sym} 280 300 0 0 {name=l250 lab=VPA}
+C {lab_pin.sym} 320 330 0 1 {name=l251 lab=VPA}
+C {lab_pin.sym} 320 300 0 1 {name=l252 lab=VDD}
+T {diode at the cascodes' density, so MPB3 keeps a low vdsat} 350 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -600 0 0 {name=MC7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -630 0 1 {name=l253 lab=VDD}
+C {lab_pin.sym} 2580 -600 0 0 {name=l254 lab=PDB}
+C {lab_pin.sym} 2620 -570 0 1 {name=l255 lab=VPA}
+C {lab_pin.sym} 2620 -600 0 1 {name=l256 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -350 0 0 {name=MN3C l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -380 0 1 {name=l257 lab=N3}
+C {lab_pin.sym} 1480 -350 0 0 {name=l258 lab=VNC}
+C {lab_pin.sym} 1520 -320 0 1 {name=l259 lab=N3S}
+C {lab_pin.sym} 1520 -350 0 1 {name=l260 lab=VSS}
+T {diode-side cascode, N3S tracks NC} 1550 -360 0 0 0.2 0.2 {}

@@ -185,7 +185,137 @@ C``. Scratch copies of those decks with the low-pass state selected (lp=1),
 run on the schematic netlists, read 0.980 at tt, 0.977 at ss_cold, 0.983 at
 ff_cold and 0.980 at ff_hot, but 0.960 at ss_hot, below the 0.97 that the
 plan asks of the x stage at every corner. The lp_gain row, which a sets, is
-met at -0.388 dB at ss_hot. The cause has not been run down; the first
-suspect is the headroom of note 9 at ss_hot, with the low-pass state raised
-from six to seven units of IGM/4 in note 12. No fix is taken yet, and the
-miss stands in signoff/pending.
+met at -0.388 dB at ss_hot. Note 20 gives the cause.
+
+14. B at code 7 short of 8/3
+============================
+
+The tl bench read B at code 7 from 2.598 to 2.619 over the corners, 2% to
+2.6% under 8/3. All eight output units ran through one 40 um cascode, whose
+VGS rose with the code, so the unit drains sat at 0.752 V against the input
+diodes' 0.830 V at ss_hot. The hv NMOS at L = 0.6 um copies about 0.5% per
+10 mV of VDS there, which made B fall with the code. Each group (fixed unit,
+b0, b1, b2) now has a cascode of its own, 5 um per unit, so every cascode runs
+at one current density whatever the code, and the cascode bias stack carries a
+replica of an on steering switch. The unit drains then sit within 15 mV of the
+input diodes at every code, and the ratio B(7)/B(0) reads 8.00 at tt.
+
+The rest of the error was a common loss at the amplifier's input. The CCII's
+uncascoded z sink MN5Z (2.8 uS) shunts the three input units (238 uS together),
+which took 1.2% from B at every code. A cascode does not fit under the input
+diodes' 0.9 V, so MN5 and MN5Z moved from 6/0.6 um to 9/0.9 um. The tl bench
+then read B at code 7 from 2.642 to 2.648 over the five corners (schematic,
+``signoff sim signoff/seatune.toml tl --corner C --schematic``).
+
+15. Pole spread under mismatch
+==============================
+
+Thirty samples at ff_cold put the code-0 pole at up to 2.155 MHz against at most
+2, with a sigma of 6.3%. Runs with the kit's mismatch switched off one block at
+a time (``mm_ok=0`` on every device of that block in scratch copies of the
+netlists) split it as 4.5% from the gm servo and 4.2% from the B amplifier, the
+rest being under 1%.
+
+- The B amplifier's 4/0.6 um units have a sigma of VT near 4.5 mV. One output
+  unit against three input units gave B at code 0 a sigma of about 5%. The
+  units went to 3/1.2 um, which doubles the area and halves W/L, so the current
+  mismatch of a unit falls by about half.
+- The servo's dV resistor was one rppd instance. The kit draws the sheet
+  resistance of each instance with a sigma of 1.5% whatever its size, so dV and
+  gm moved by 1.5% from that one device. It is now eight segments in series, so
+  its share falls to 0.53%.
+- The servo's mirrors, comparator diodes and error amplifier were doubled in W
+  and L, which cut their share by half.
+
+The code-0 sigma at ff_cold fell to 3.4% and the code-7 sigma at ss_hot to
+2.0% (``signoff sim signoff/seatune.toml ap --corner C --samples 30
+--schematic``). The servo's target current then set the pole between the two
+mismatch rows, since the window that the five corners and 30 samples leave is
+only about 4% wider than they need.
+
+16. All-pass lift after the larger B units
+==========================================
+
+The larger units slowed the B amplifier's input node, and the all-pass
+magnitude at ff_cold rose from 0.44 to 0.70 dB at 20 MHz, with one of 30
+samples at +1.50 dB. The follower sinks MR3 and MR4 went from 2.0 to 2.1 um
+fingers, which raises the x-stage current by about 5% and lowers gm·Rx from
+1.90 to 1.85. The ap bench then read from -0.15 to +0.48 dB over the corners,
+and the 150 samples from -1.38 to +1.06 dB (schematic).
+
+17. Wake-up excursion
+=====================
+
+Between 0.65 and 1.0 us after PD fell, VOUT ran to between 2.8 and 3.5 V for
+about 50 ns, at every corner. In a scratch copy of the wake deck at tt, the B
+amplifier and the buffer, which run from IREF, woke about 0.3 us after PD fell,
+and the servo brought ITA and IRX up 0.5 us later. ITA settled in about 5 ns,
+and IRX, which charges about 0.8 pF of long bias mirrors in the CCII, took 50 ns
+more. O had drifted to a rail in power-down, so the TA woke fully unbalanced
+and drove twice its tail current into an x terminal that could not yet sink it.
+X ran to VDD, and the buffer followed it.
+
+Two changes were made.
+
+- In power-down, O and X are both held at VIN by transmission gates in the TA
+  (MSON and MSOP from INP to INN, MSXN and MSXP from ZC to INN). The TA then
+  wakes balanced, and VOUT starts from the input's level.
+- A 3 pF capacitor on the ITA line slows the TA's bias to the IRX line's rise,
+  so the x stage is biased first.
+
+What remains is a dip of X while the x stage itself comes up. Its NMOS-follower
+node N2 falls from VDD faster than the PMOS-follower node N1 rises, so the
+output PMOS conducts before the output NMOS. The wake bench prints the largest
+excursion of VOUT from its settled band, once VOUT has first entered it, as
+wake.excursion_mv. Releasing the X gate only when the x stage is biased would
+remove the dip, and it was not built.
+
+18. TA output headroom
+======================
+
+At ss_hot the TA's cascode bias device MT3 sat in triode (0.300 V of VDS against
+0.341 V of VDSAT), and the z-copy cascode MPC kept 54 mV at DC, because VPC
+was two stacked PMOS diodes below VDD. The PMOS gain-2 mirror is now a
+wide-swing cascode: the diode MP1 has a cascode MP1C of its own, whose source
+P1 tracks the output node PC whatever VPC is, and VPC comes from one weak
+diode MPS1 (2/2 um, about nine times the current density of the cascodes). PC
+then sits about three overdrives below VDD. In a scratch block run of the TA
+at ss_hot, 3.0 V and ZC at 1.55 V, MPC has 0.77 V of VDS against 0.32 V of
+VDSAT.
+
+19. DC level of VOUT
+====================
+
+The ap and lp benches print VOUT - VIN at DC. On the schematic it runs from
++12.6 mV (ss_cold) to -69.9 mV (ff_hot) in all-pass mode and from +3.9 to
+-93.0 mV in low-pass mode (``signoff sim signoff/seatune.toml ap lp --corner
+C --schematic``). O stays within 3 mV of VIN, so the offset is the x stage's:
+X sits at Y plus the PMOS follower's VSG less the NMOS output device's VGS, and
+the two move apart with temperature (about -0.4 mV/K) and process. A fixed
+shift cannot bring a spread of 80 mV inside ±20 mV. The rows dc_level_ap and
+dc_level_lp stand in signoff/pending.
+
+20. y-to-x gain in the low-pass state
+=====================================
+
+In the low-pass state at ss_hot the tl bench reads a at 0.963 on the
+schematic. In a scratch AC run the follower nodes follow Y with gains of 0.992
+(N1) and 0.974 (N2), and the output pair passes 0.979 of them to X. The output
+pair's output conductance (11 uS for the four devices) against its gm (536 uS)
+takes 2%, and the N2 sink MR3 takes 1.7%. Both grow as the square root of the
+current against gm, so the low-pass state, at 3.5 times the all-pass current,
+loses about 1.9 times as much. Doubling the width of the bias mirrors gave
+0.965 and halving their length 0.961 in the same run, so neither was taken.
+The low-pass gain row that a sets is met at -0.37 dB at ss_hot.
+
+21. Layout
+==========
+
+The kit's device generator names each generated cell by a short hash of its
+parameters, and two sizes of the CCII came out in one cell, which drew
+overlapping devices. Each device now passes its own name as a parameter and the
+layout script stops if two devices share a cell. A gate contacted at one end
+only moves the guard ring's tap implant too close to the thick-oxide gate
+(pSD.i, pSD.j), so gates are contacted at both ends with their own vias.
+Magic extracts no well junctions, so the 65 fF at X that stood for the
+body-tied devices' wells stays in seatune_vdcc.

@@ -9,10 +9,12 @@ seatune design review record
 1. Scope
 ========
 
-The findings below come from two reviews of the plan made before design.
-Each works a concrete case through the plan (headroom, range, stability and
-start-up at the worst corner, bench definitions and run time) and shows the
-fault. The first gave DR-1 to DR-18 and the second the mismatch case R-19.
+The findings below come from two reviews of the plan made before design and
+one review of the first cut. Each works a concrete case through the design
+(headroom, range, stability and start-up at the worst corner, bench
+definitions and run time) and shows the fault. The reviews of the plan gave
+DR-1 to DR-18 and the mismatch case R-19, and the review of the first cut gave
+R-20 to R-26.
 The table keeps each finding with its fix and the bench, row or run that
 covers it. In the status column, "now" means that the covering bench or run
 exists and its rows are met, "partly" that part of the fix or its cover is
@@ -73,9 +75,12 @@ The findings, with their severity, fix and coverage, are listed below.
    * - DR-5
      - One translinear cell gives B = sqrt((1 + code)/3).
      - serious
-     - B is a ratio of device counts: three input units against one fixed and
-       1, 2 and 4 steered output units, with a common cascode biased from a
-       fixed unit current.
+     - B is a ratio of device counts in a class-A NMOS mirror, not the
+       translinear adjustable current amplifier that the specification names:
+       three input units against one fixed and 1, 2 and 4 steered output
+       units, each group with a cascode of its own (design note 14). Trial
+       translinear cells set by a ratio of bias currents missed code 0 by +4
+       to +58% and code 7 by -9 to -37% over the corners.
      - tl (b_code0, b_code7), pole rows
      - now
    * - DR-6
@@ -125,8 +130,9 @@ The findings, with their severity, fix and coverage, are listed below.
      - O drifts to a rail in power-down, and a short power-down misses the
        slew of 20 pF.
      - medium
-     - O floats in power-down. The wake bench starts from O at VSS and at VDD
-       and prints the worse.
+     - O and X are held at VIN by transmission gates in power-down (R-22).
+       The wake bench still starts O at VSS and at VDD at time zero and
+       prints the worse.
      - wake
      - now
    * - DR-12
@@ -191,4 +197,68 @@ The findings, with their severity, fix and coverage, are listed below.
        sigma were both cut (design note 11), and the 30 samples now lie from
        -1.16 to +1.22 dB over the corners.
      - own rows ap_mag_hi_mc_corners and ap_mag_lo_mc_corners
+     - now
+   * - R-20
+     - The pole window has little margin. Code 0 reached 1.890 MHz at ff_cold
+       and 2.08 MHz over 30 samples there; code 7 fell to 8.06 MHz over 30
+       samples at ss_hot. B at code 7 read 2.598 to 2.619 because one cascode
+       carried every output unit. No row held the poles under mismatch, and
+       no row showed the section's own loop stable.
+     - serious
+     - Per-group B cascodes and a larger B unit, eight segments for the
+       servo's dV resistor and larger servo mirrors (design notes 14 and 15),
+       and the servo target set between the two mismatch rows. The loop is
+       broken at O by a series probe that keeps both loads.
+     - own rows ap_pole_code0_mc_corners, ap_pole_code7_mc_corners, b_code7,
+       loop_pm
+     - partly
+   * - R-21
+     - VOUT sat 25 to 96 mV from VIN at DC, and the README said 20 mV.
+     - medium
+     - The ap and lp benches print VOUT - VIN at DC. The x stage's VGS
+       difference moves with temperature, and no fix that a fixed shift can
+       make brings it inside ±20 mV (design note 19).
+     - own rows dc_level_ap, dc_level_lp, in signoff/pending
+     - partly
+   * - R-22
+     - VOUT ran to 2.8 to 3.5 V for 50 ns during wake-up, and X dipped to
+       0.1 V, which a slicer reads as extra edges.
+     - medium
+     - O and X held at VIN in power-down, and the TA's bias slowed to the
+       x stage's (design note 17). A dip of about 0.5 V remains.
+     - wake.excursion_mv, quoted in the README
+     - now
+   * - R-23
+     - A reader of the specification looks for a translinear current
+       amplifier for B and finds a mirror.
+     - low
+     - The README's block section and DR-5 state the cell and the trial
+       figures that ruled out a bias-ratio cell.
+     - README, section 1
+     - now
+   * - R-24
+     - At ss, 105 C, 3.0 V and low resistors the TA's cascode bias device
+       sat in triode and the z-copy cascode kept 7 to 54 mV, so the output
+       resistance at X collapsed on the positive swing. The CCII's sink MR3
+       reached -5 mV in low-pass at code 0.
+     - serious
+     - Wide-swing PMOS cascode in the TA (design note 18).
+     - crossings record with its headroom list
+     - now
+   * - R-25
+     - The generators of the bias and servo schematics lay apart from their
+       outputs.
+     - low
+     - They sit in cells/ with the sheets they type out.
+     - ``make schematics``
+     - now
+   * - R-26
+     - The kit's DRC deck, run on small test layouts, passed two Metal2 lines
+       wider than 0.39 um at 0.22 um spacing and Metal1 lines at 0.20 um, and
+       it flags an N+ area for LU.b only when no part of it lies within 20 um
+       of a tie.
+     - low
+     - The project's own script measures both rules as margins on every drawn
+       cell; the drawn core has no wide line.
+     - rows *_lub_margin and *_wide_lines in the analog configurations
      - now
