@@ -8,19 +8,22 @@ namespace eval core {
     # Dimensions in um
     variable group_gap     2.0
     variable track_width   0.2
-    variable track_pitch   0.46
+    variable track_pitch   0.8
     variable track_min     1.0
+    variable track_space   0.4
     variable row_margin    0.6
     variable zone_gap      0.7
     variable overhang      0.15
-    variable spine_gap     1.0
-    variable spine_pitch   0.6
+    variable spine_pitch   1.0
 
     variable devices   [dict create]
     variable instances [dict create]
     variable shapes    [dict create]
     variable groups    {}
     variable terminals {}
+    variable spines    {}
+    variable reach
+    variable spine_at
     variable baseline
     variable height
 }
@@ -154,7 +157,9 @@ proc core::outside {group side} {
 #
 # Gates are contacted at both ends, which also keeps the implant of the ring
 # tap 0.40 um from the thick-oxide gate (pSD.i1, pSD.j1). The generator draws
-# no gate vias, so they are placed later, at the lower end only.
+# no gate vias, so they are placed later, at the lower end only. Drain and
+# source stripes get a single via at their upper end, where the stub leaves,
+# because Metal2 along the whole stripe only adds capacitance between them.
 
 proc core::generate {rows} {
     variable devices
@@ -206,7 +211,7 @@ proc core::generate {rows} {
                     set width [snap [expr {$w / $nf / $parts}]]
                     box 0um 0um 0um 0um
                     magic::gencell sg13g2::$model $instance w $width l $l nf $nf guard 1 \
-                        viagate 0 viagl [expr {[llength $members] ? 0 : 100}] doports 0 \
+                        viagate 0 viasrc -1 viadrn -1 viagl [expr {[llength $members] ? 0 : 100}] doports 0 \
                         instance $instance
                 }
                 dict set instances $instance [dict create entry $entry pins [dict get $device pins] \
@@ -461,19 +466,153 @@ proc core::device_terminals {} {
 
 # ---- channels ----------------------------------------------------------------
 # Channel k lies below row k, with one more above the top row. Its lower zone
-# holds a track for each net going up from row k-1, its upper zone one for
-# each net going down from row k, so stubs of the two rows never meet.
+# holds the tracks of the nets going up from row k-1, its upper zone those of
+# the nets going down from row k, so stubs of the two rows never meet. Nets
+# with tracks in several zones meet on a Metal4 spine, placed where it keeps
+# their tracks shortest. A track spans only its terminals and its spine, and
+# tracks that do not overlap share a level.
 
-proc core::zone {row side} {
-    variable terminals
-    set nets {}
-    foreach terminal $terminals {
-        lassign $terminal r net - - s
-        if {$r == $row && $s eq $side && $net ni $nets} {
-            lappend nets $net
+proc core::key {terminal} {
+    lassign $terminal row net - - side
+    if {$side eq "up"} {
+        return "[expr {$row + 1}],lower,$net"
+    }
+    return "$row,upper,$net"
+}
+
+# Total track length of a net with its spine at x
+proc core::spine_cost {spans x} {
+    set cost 0.0
+    foreach span $spans {
+        lassign $span x1 x2
+        set cost [expr {$cost + max($x2, $x) - min($x1, $x)}]
+    }
+    return $cost
+}
+
+# The cost is convex, so the best free place is at a track end or next to a
+# spine that blocks it. Two spines that reach a common channel are kept a
+# pitch apart.
+proc core::place_spine {spans low high} {
+    variable spines
+    variable spine_pitch
+
+    set blocked {}
+    foreach spine $spines {
+        lassign $spine x first last
+        if {$first <= $high && $low <= $last} {
+            lappend blocked $x
         }
     }
-    return $nets
+
+    set candidates {}
+    set sum 0.0
+    foreach span $spans {
+        lappend candidates {*}$span
+        set sum [expr {$sum + [lindex $span 0] + [lindex $span 1]}]
+    }
+    set middle [expr {$sum / (2.0 * [llength $spans])}]
+    foreach x $blocked {
+        lappend candidates [expr {$x - $spine_pitch}] [expr {$x + $spine_pitch}]
+    }
+    set best ""
+    foreach x $candidates {
+        set x [snap $x]
+        set free 1
+        foreach other $blocked {
+            if {abs($x - $other) < $spine_pitch - 0.001} {
+                set free 0
+                break
+            }
+        }
+        if {!$free} {
+            continue
+        }
+        set cost [expr {[spine_cost $spans $x] + 1e-3 * abs($x - $middle)}]
+        if {$best eq "" || $cost < $best_cost} {
+            set best $x
+            set best_cost $cost
+        }
+    }
+    lappend spines [list $best $low $high]
+    return $best
+}
+
+# Spines by channel, those reaching fewest channels first
+proc core::route {} {
+    variable terminals
+    variable reach
+    variable spines
+    variable spine_at
+
+    foreach terminal $terminals {
+        set key [key $terminal]
+        if {![info exists reach($key)]} {
+            lappend keys([lindex [split $key ,] 2]) $key
+        }
+        lappend reach($key) [lindex $terminal 2]
+    }
+
+    set order {}
+    foreach net [array names keys] {
+        if {[llength $keys($net)] < 2} {
+            continue
+        }
+        set channels [lmap key $keys($net) {lindex [split $key ,] 0}]
+        set low [tcl::mathfunc::min {*}$channels]
+        set high [tcl::mathfunc::max {*}$channels]
+        lappend order [list $net $low $high [expr {$high - $low}]]
+    }
+    set spines {}
+    foreach entry [lsort -integer -index 3 [lsort -index 0 $order]] {
+        lassign $entry net low high
+        set spans [lmap key $keys($net) {
+            list [tcl::mathfunc::min {*}$reach($key)] [tcl::mathfunc::max {*}$reach($key)]
+        }]
+        set spine_at($net) [place_spine $spans $low $high]
+        foreach key $keys($net) {
+            lappend reach($key) $spine_at($net)
+        }
+    }
+}
+
+# Metal3 extent of a track. It is kept 1 um long at least for the Metal3
+# area rule (M3.d).
+proc core::extent {key} {
+    variable reach
+    variable track_width
+    variable track_min
+    variable overhang
+    set reserve [expr {$track_width / 2.0 + $overhang}]
+    set x1 [expr {[tcl::mathfunc::min {*}$reach($key)] - $reserve}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$reach($key)] + $reserve, $x1 + $track_min)}]
+    return [list $x1 $x2]
+}
+
+# Levels of one zone, filled from the left edge
+proc core::levels {channel zone} {
+    variable reach
+    variable track_space
+    set spans {}
+    foreach key [array names reach $channel,$zone,*] {
+        lappend spans [list [lindex [split $key ,] 2] {*}[extent $key]]
+    }
+    set ends {}
+    set result {}
+    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $span net x1 x2
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] + $track_space > $x1} {
+            incr level
+        }
+        if {$level == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $level $x2
+        }
+        lappend result $net $level
+    }
+    return $result
 }
 
 proc core::stack {count} {
@@ -501,15 +640,15 @@ proc core::stack {count} {
     set y 0.0
     for {set row 0} {$row <= $count} {incr row} {
         set y [expr {$y + $row_margin - $zone_gap}]
-        foreach zone {lower upper} source [list [expr {$row - 1}] $row] side {up down} {
-            set nets [zone $source $side]
-            if {![llength $nets]} {
+        foreach zone {lower upper} {
+            set levels [levels $row $zone]
+            if {![llength $levels]} {
                 continue
             }
-            set y [expr {$y + $zone_gap - $track_pitch}]
-            foreach net $nets {
-                set y [expr {$y + $track_pitch}]
-                set track($row,$zone,$net) [snap $y]
+            set base [expr {$y + $zone_gap}]
+            foreach {net level} $levels {
+                set track($row,$zone,$net) [snap [expr {$base + $level * $track_pitch}]]
+                set y [expr {max($y, $base + $level * $track_pitch)}]
             }
         }
         set y [expr {$y + $row_margin}]
@@ -560,64 +699,50 @@ proc core::settle {} {
 }
 
 # ---- wiring ------------------------------------------------------------------
-# Metal2 stubs run from the terminals to Metal3 tracks, and nets with tracks
-# in several channels meet on a Metal4 spine at the right.
+# Metal2 stubs run from the terminals to Metal3 tracks, and Metal4 spines join
+# the tracks of one net.
 
-proc core::wire {width} {
+proc core::wire {} {
     variable terminals
     variable baseline
     variable track
     variable track_width
-    variable track_min
     variable overhang
-    variable spine_gap
-    variable spine_pitch
+    variable spine_at
     variable port_at
 
     # Stubs
     set half [expr {$track_width / 2.0}]
     foreach terminal $terminals {
-        lassign $terminal row net x y side
+        lassign $terminal row net x y
         set y [expr {$y + $baseline($row)}]
-        set key [expr {$side eq "up" ? "[expr {$row + 1}],lower,$net" : "$row,upper,$net"}]
-        set level $track($key)
+        set level $track([key $terminal])
         rect metal2 [expr {$x - $half}] [expr {min($y, $level) - $overhang}] \
             [expr {$x + $half}] [expr {max($y, $level) + $overhang}]
         square via2 $x $level $half
-        lappend reach($key) $x
     }
 
     # Spines
     set keys [lsort -dictionary [array names track]]
     foreach key $keys {
-        lappend channels([lindex [split $key ,] 2]) $key
+        lappend levels([lindex [split $key ,] 2]) $track($key)
     }
-    set spine [expr {$width + $spine_gap}]
-    foreach key $keys {
-        set net [lindex [split $key ,] 2]
-        if {[llength $channels($net)] < 2} {
-            continue
+    foreach net [array names spine_at] {
+        set x $spine_at($net)
+        rect metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$levels($net)] - $overhang}] \
+            [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$levels($net)] + $overhang}]
+        foreach level $levels($net) {
+            square via3 $x $level $half
         }
-        if {![info exists spine_at($net)]} {
-            set spine_at($net) $spine
-            set levels [lmap other $channels($net) {set track($other)}]
-            rect metal4 [expr {$spine - $half}] [expr {[tcl::mathfunc::min {*}$levels] - $overhang}] \
-                [expr {$spine + $half}] [expr {[tcl::mathfunc::max {*}$levels] + $overhang}]
-            set spine [expr {$spine + $spine_pitch}]
-        }
-        square via3 $spine_at($net) $track($key) $half
-        lappend reach($key) $spine_at($net)
     }
 
-    # A track is kept 1 um long at least for the Metal3 area rule (M3.d).
+    # Tracks
     foreach key $keys {
         set net [lindex [split $key ,] 2]
-        set level $track($key)
-        set x1 [expr {[tcl::mathfunc::min {*}$reach($key)] - $half - $overhang}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$reach($key)] + $half + $overhang, $x1 + $track_min)}]
-        rect metal3 $x1 [expr {$level - $half}] $x2 [expr {$level + $half}]
+        lassign [extent $key] x1 x2
+        rect metal3 $x1 [expr {$track($key) - $half}] $x2 [expr {$track($key) + $half}]
         if {![info exists port_at($net)]} {
-            set port_at($net) [list $x1 $level]
+            set port_at($net) [list $x1 $track($key)]
         }
     }
 }
@@ -662,13 +787,14 @@ proc core::build {cell ports rows} {
         read_netlist $cell
         load ${cell}_placed -silent
         generate $rows
-        set width [spread]
+        spread
         device_terminals
         well_ties
+        route
         stack [llength $rows]
         settle
         wells
-        wire $width
+        wire
         finish $cell $ports
     } message options]} {
         puts stderr [dict get $options -errorinfo]

@@ -10,15 +10,16 @@ set ports {VDD VSS Y X Z IRX PD PDB}
 # A braced group shares a well, and an NMOS group with its body off VSS gets
 # an isolated p-well. XM4A and XM4B are mirrored about XM1, and XM3A and XM3B
 # about XM2, each pair with dummies outside it. XMR1 to XMR4 form a
-# cross-coupled quad.
+# cross-coupled quad. The z mirrors share one row above the loop, with each
+# PMOS group beside the NMOS group at the other end of its current path, so
+# N5, P6 and Z need no spine across the loop rows.
 set rows {
     {{XMR2 XMR4}}
     {{XMR3 XMR1}}
-    {{XMN5 XMN5Z XMN4 XMN4Z XMN4ZC XMN1D XMC1 XMC2 XMC3 XMC4 XMB4} {XMB3} {XMR7}}
-    {{dummy:XM3A XM3A} {XM2} {XM3B dummy:XM3B}}
+    {{XMC1 XMC2 XMB4} {XMB3} {dummy:XM3A XM3A} {XM2} {XM3B dummy:XM3B} {XMR7}}
     {{dummy:XM4A XM4A} {XM1} {XM4B dummy:XM4B}}
-    {{XMC5 XMC7 XMP3 XMP3Z XMP3ZC XMP6ZC XMP6 XMP6Z XMP2D XMC8 XMC6}}
-    {{XMR5 XMR6 XMR8 XMB1} {XMB2}}
+    {{XMN5Z XMN5 XMC4} {XMP3ZC XMP3Z XMP3 XMP2D XMC7} {XMN1D XMC3 XMN4 XMN4Z XMN4ZC} {XMP6 XMP6Z XMP6ZC XMC8}}
+    {{XMC5 XMR5 XMR6 XMR8 XMB1 XMC6} {XMB2}}
 }
 
 # ---- isolated wells ------------------------------------------------------------
