@@ -97,6 +97,57 @@ mismatch: setup netlists
 	done
 	@cat $(RECORD)
 
+# ---- recorded runs ------------------------------------------------------------------
+# Runs too long or too special for CI. Each writes its record in doc/records,
+# misses included, and fails when a run or the record fails. The corners are
+# defined in tools/records.toml.
+RECORDS_CONFIG := tools/records.toml
+FIVE_CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
+CROSSINGS      := ss_cold_3v6,ff_hot_3v0,ss_pbcs_cold,ss_pbcs_hot,ff_pwcs_cold,ff_pwcs_hot
+
+crossings: RUN_BENCHES := tl servo buf bias ap headroom
+crossings: RUN_CORNERS := $(CROSSINGS)
+soa:       RUN_BENCHES := soa
+soa:       RUN_CORNERS := $(FIVE_CORNERS)
+iref-open: RUN_BENCHES := iref_open
+iref-open: RUN_CORNERS := tt,ss_cold,ff_hot
+code-step: RUN_BENCHES := code_step
+code-step: RUN_CORNERS := $(FIVE_CORNERS)
+
+.PHONY: crossings soa iref-open code-step x-gain
+
+crossings soa iref-open code-step: setup netlists layout
+	@mkdir -p build/records doc/records
+	@run="signoff sim $(RECORDS_CONFIG) $(RUN_BENCHES) --corner $(RUN_CORNERS) -j 2 --out build/records/$@"; \
+	echo "$$run"; status=0; \
+	$$run > build/records/$@.log 2>&1 || status=$$?; \
+	$(PYTHON) -m seatune.record $(subst -,_,$@) build/records/$@ --log build/records/$@.log \
+	    --corners $(RUN_CORNERS) --command "make $@: $$run" --status $$status \
+	    --record doc/records/$(subst -,_,$@).txt || status=1; \
+	exit $$status
+
+# The y-to-x gain of the x stage in both states at the five corners, from the
+# tl bench; design note 20 gives the cause of the low-pass figure.
+XGAIN_RECORD := doc/records/x_gain_lp.txt
+
+x-gain: setup netlists layout
+	@mkdir -p build/records doc/records
+	@run="signoff sim $(CONFIG) tl --corner $(FIVE_CORNERS) -j 2 --out build/records/x-gain"; \
+	echo "$$run"; $$run > build/records/x-gain.log 2>&1 || exit 1; \
+	{ echo "# make x-gain: $$run"; echo; \
+	  grep -E '^Not a sign-off' build/records/x-gain.log; echo; \
+	  printf '%-8s  %-8s  %-10s  %-8s  %-8s\n' corner y_to_x y_to_x_lp gmrx_ap gmrx_lp; \
+	  grep -E '^tl [a-z_]+: ' build/records/x-gain.log | sed -E 's/^tl ([a-z_]+): .*/\1 &/' | \
+	  awk '{ corner = $$1; line = $$0; \
+	         n = split("y_to_x y_to_x_lp gmrx_ap gmrx_lp", key, " "); \
+	         out = sprintf("%-8s", corner); \
+	         for (i = 1; i <= n; i++) { if (match(line, key[i] "=[-0-9.e+]+")) \
+	             { v = substr(line, RSTART + length(key[i]) + 1, RLENGTH - length(key[i]) - 1) } \
+	             else { print "no " key[i] " at " corner > "/dev/stderr"; exit 1 }; \
+	             out = out sprintf("  %-8s", v) } print out }'; \
+	} > $(XGAIN_RECORD) && cat $(XGAIN_RECORD)
+
+
 # ---- tests and sign-off ------------------------------------------------------------
 
 test: setup

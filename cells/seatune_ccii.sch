@@ -202,7 +202,7 @@ C {lab_pin.sym} 1780 -1000 0 0 {name=l126 lab=VCP}
 C {lab_pin.sym} 1820 -970 0 1 {name=l127 lab=Z}
 C {lab_pin.sym} 1820 -1000 0 1 {name=l128 lab=VDD}
 T {hold the mirror VSD at the diode's} 1850 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -1000 0 0 {name=MN4ZC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -1000 0 0 {name=MN4ZC l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -1030 0 1 {name=l129 lab=P6}
 C {lab_pin.sym} 1980 -1000 0 0 {name=l130 lab=VCN}
 C {lab_pin.sym} 2020 -970 0 1 {name=l131 lab=A4}

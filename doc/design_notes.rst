@@ -319,3 +319,14 @@ only moves the guard ring's tap implant too close to the thick-oxide gate
 (pSD.i, pSD.j), so gates are contacted at both ends with their own vias.
 Magic extracts no well junctions, so the 65 fF at X that stood for the
 body-tied devices' wells stays in seatune_vdcc.
+
+The first drawn core ran every net on a track along its whole row and over a
+metal4 spine at the cell's edge. The extracted wiring put 60 to 100 fF on the
+CCII's z-mirror nodes and 97 fF on the B amplifier's input, and the x-to-O lag
+at 8 MHz, code 7, tt was 11.1 degrees against 6.8 on the schematic, which moved
+the code-7 pole at ss_hot down by about 4%. Each spine now lies where its net's
+tracks are shortest, tracks span only their own terminals, and the CCII's z
+mirrors share one row above the loop. The lag fell to 7.2 degrees (phase of the
+x-to-O transfer in a copy of the tl deck that
+``signoff sim signoff/seatune.toml tl --corner tt`` wrote, extracted core).
+

@@ -213,3 +213,8 @@ def test_file_name_without_run_fails(tmp_path, capsys, monkeypatch):
     argv = ["soa", "nodes.txt", "--deck", str(DECK), "--phase", "all", "0", "3e-6"]
     assert devices.main(argv) != 0
     assert "lpN_oN" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, above", [(3.3004, False), (3.2, False), (3.302, True)])
+def test_rating_margin(value, above):
+    assert devices.above_rating(value) == above

@@ -67,7 +67,7 @@ def test_netlist_views(tmp_path):
 
 def test_misses_of_min_max_and_stretch_rows():
     rows = record.limit_rows(CASES / "records_limits.toml")
-    assert "ap.mag_max_db" not in rows
+    assert "ap.mag_max_db" not in rows and "buf.gbw_mhz" not in rows
     assert record.misses(2.05, rows["ap.pole_code0_mhz"]) == ["ap_pole_code0"]
     assert record.misses(1.95, rows["ap.pole_code0_mhz"]) == []
     assert record.misses(7.9, rows["ap.pole_code7_mhz"]) == ["ap_pole_code7"]
@@ -78,22 +78,38 @@ def test_misses_of_min_max_and_stretch_rows():
     assert record.misses((1.5, 2.5), rows["ap.pole_code0_mhz"]) == ["ap_pole_code0"]
 
 
-def test_locked_limits_are_readable():
-    rows = record.limit_rows(ROOT / record.LIMITS)
+def test_own_rows_are_marked(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "dc_level"\nfigure = "ap.vout_offset_mv"\n'
+                   'min = -20.0\nmax = 20.0\n')
+    rows = record.limit_rows(CASES / "records_limits.toml", own)
+    assert record.misses(-73.5, rows["ap.vout_offset_mv"]) == ["dc_level (own row)"]
+    assert record.misses(15.0, rows["ap.vout_offset_mv"]) == []
+
+
+def test_project_limits_are_readable():
+    rows = record.limit_rows(ROOT / record.LIMITS, ROOT / record.SIGNOFF)
     assert {"ap.pole_code0_mhz", "buf.pm_deg", "tl.peak_db", "servo.pm_deg"} <= set(rows)
 
 
 # ---- worst picks -----------------------------------------------------------------------------
 
-def soa_rows(value):
-    return [{"cell": "seatune_ccii", "path": "xdut.xcore.xccii.xm1", "name": "xm1",
-             "polarity": "pmos", "l_um": "0.5", "rated": "yes", "quantity": "vgs",
-             "value_v": f"{value:.4f}", "run": "LP 0, O from VSS", "phase": "wake-up",
-             "time_us": "1.0"}]
+def soa_rows(value, name="xm1"):
+    return [{"cell": "seatune_ccii", "path": f"xdut.xcore.xccii.{name}", "name": name,
+             "polarity": "pmos", "nets": "d1 y n1 n1", "l_um": "0.5", "rated": "yes",
+             "quantity": "vgs", "value_v": f"{value:.4f}", "run": "LP 0, O from VSS",
+             "phase": "wake-up", "time_us": "1.0"}]
+
+
+def netlist_files(folder, view):
+    (folder / "netlists").mkdir(exist_ok=True)
+    suffix = ".schematic.spice" if view == "schematic" else ".spice"
+    (folder / "netlists" / f"seatune_ccii{suffix}").write_text("* netlist\n")
 
 
 @pytest.mark.parametrize("corners", [["tt", "ff_hot"], ["ff_hot", "tt"]])
 def test_soa_worst_corner_in_either_order(tmp_path, corners):
+    netlist_files(tmp_path, "schematic")
     values = {"tt": 3.25, "ff_hot": 3.62}
     for corner in corners:
         write_csv(tmp_path / "spec" / "soa" / corner / "soa.csv", soa_rows(values[corner]))
@@ -102,6 +118,24 @@ def test_soa_worst_corner_in_either_order(tmp_path, corners):
     assert [(row["name"], row["corner"], row["value"]) for row in over] == \
         [("xm1", "ff_hot", 3.62)]
     assert "3.620" in sections[0]
+
+
+def test_extracted_devices_get_schematic_names(tmp_path):
+    netlist_files(tmp_path, "extracted")
+    (tmp_path / "tools").mkdir()
+    (tmp_path / "tools" / "records.toml").write_text(
+        '[library]\nschematic = "build/netlists/{cell}.spice"\n')
+    (tmp_path / "build" / "netlists").mkdir(parents=True)
+    (tmp_path / "build" / "netlists" / "seatune_ccii.spice").write_text(
+        "** schematic\n.subckt seatune_ccii VDD VSS Y X\n"
+        "XM1 D1 Y N1 N1 sg13_hv_pmos w=8.4u l=0.5u ng=1 m=1\n"
+        "XM1B N1 Y D1 N1 sg13_hv_pmos w=8.4u l=0.5u ng=1 m=1\n"
+        "XM2 D1 Y N1 N1 sg13_hv_pmos w=8.4u l=1u ng=1 m=1\n.ends\n")
+    rows = soa_rows(3.0, "x7") + soa_rows(3.0, "x8")
+    rows[1]["nets"] = "d1 y n2 n2"
+    names = record.schematic_names(tmp_path, tmp_path)
+    record.label(rows, names, record.netlist_views(tmp_path))
+    assert [row["name"] for row in rows] == ["x7 (xm1/xm1b)", "x8 (-)"]
 
 
 def step_rows(settle, excursion):
@@ -118,8 +152,16 @@ def test_code_step_worst_corner_in_either_order(tmp_path, corners):
                   step_rows(*results[corner]))
     runs = {("code_step", corner): {} for corner in corners}
     sections, _ = record.code_step(tmp_path, runs, corners)
-    assert "worst corner for settling is ss_hot" in sections[0]
-    assert "worst for the excursion is tt, 80 mV" in sections[0]
+    assert "0.5 us, is reached after code_0_to_7 at ss_hot." in sections[0]
+    assert "worst corner for the excursion is tt, 80 mV" in sections[0]
+
+
+def test_code_step_ties_name_every_corner(tmp_path):
+    for corner in ["tt", "ff_hot"]:
+        write_csv(tmp_path / "spec" / "code_step" / corner / "steps.csv", step_rows(0.25, 60.0))
+    runs = {("code_step", corner): {} for corner in ["tt", "ff_hot"]}
+    sections, _ = record.code_step(tmp_path, runs, ["tt", "ff_hot"])
+    assert "code_0_to_7 at tt, code_0_to_7 at ff_hot." in sections[0]
 
 
 # ---- whole record ------------------------------------------------------------------------------
@@ -177,3 +219,14 @@ def test_unknown_corner_fails(tmp_path, capsys):
                           "--corners", "nocorner", "--command", "make iref-open",
                           "--record", str(tmp_path / "record.txt")])
     assert status != 0 and not (tmp_path / "record.txt").exists()
+
+
+def test_fingers_of_one_device_are_merged():
+    lines = [["ss_hot", "x24 (xmr3)", "-11.4"], ["ss_hot", "x42 (xmr3)", "-11.4"],
+             ["ss_hot", "x5 (xmr3)", "-20.0"], ["ss_hot", "x7 (-)", "-11.4"],
+             ["ss_hot", "x9 (-)", "-11.4"], ["ss_hot", "xmnx", "-11.4"]]
+    merged = record.merge_fingers(lines, 1)
+    assert [line[1] for line in merged] == ["xmr3 (x24/x42)", "x5 (xmr3)", "x7 (-)",
+                                            "x9 (-)", "xmnx"]
+    many = [["tt", f"x{index} (xm1a)", "1"] for index in range(5)]
+    assert record.merge_fingers(many, 1) == [["tt", "xm1a (5 extracted)", "1"]]
