@@ -44,17 +44,27 @@ The signal path and the bias are drawn below.
 
 The gm servo holds gm at k/(k'·R) of an rppd resistor, so the pole follows B/(R·C) rather than
 mobility. Both states of the x-stage current and the TA tail are copied from the servo's output.
-B is a ratio of device counts in the B amplifier (three input units against one fixed and 1, 2
-and 4 switched output units), and a disabled unit's drain current is steered to a dump node.
+
+B is a ratio of device counts in a class-A NMOS current mirror, not the translinear adjustable
+current amplifier that the specification names. Trial translinear cells whose gain was set by a
+ratio of bias currents missed B at code 0 by +4 to +58% and at code 7 by -9 to -37% over the
+corners, against the ±2% that the pole window allows. The mirror has three input units against one
+fixed and 1, 2 and 4 switched output units. Each group of output units has a cascode of its own, so
+every unit drain sits at the input diodes' VDS whatever the code, and a disabled group's drain
+current is steered to a dump node.
+
+Both TA mirrors are wide-swing cascodes, so the z-copy output keeps its resistance at 3.0 V and
+105 C. In power-down, transmission gates in the TA hold O and X at VIN, so the section wakes
+balanced, and a 3 pF capacitor on the TA's bias line lets the x stage bias up first.
 
 The cells and their ports are listed below. Bias currents are named by the direction in which
 they flow at the port, and PD and PDB are the bias bank's buffered power-down pair.
 
 | cell | contents | ports |
 |------|----------|-------|
-| seatune_ta | NMOS pair, gain-2 mirrors, cascoded z-copy output | VDD VSS INP INN ZC ITA (sink) PD PDB |
+| seatune_ta | NMOS pair, gain-2 wide-swing cascode mirrors, z-copy output, power-down gates holding O and X at VIN | VDD VSS INP INN ZC ITA (sink) PD PDB |
 | seatune_ccii | class-AB x stage with bodies at sources, x current copied to Z | VDD VSS Y X Z IRX (sink) PD PDB |
-| seatune_camp | B amplifier, 3 input units against 1 + code output units | VDD VSS IN OUT ISETB (sink) B0 B1 B2 PD PDB |
+| seatune_camp | B amplifier (class-A mirror), 3 input units against 1 + code output units, a cascode per group | VDD VSS IN OUT ISETB (sink) B0 B1 B2 PD PDB |
 | seatune_cap | 20 pF as four 5 pF cap_cmim units | TOP VSS |
 | seatune_ref | gm servo, replica pair across an rppd drop | VDD VSS IIN IGM EAO TG PD PDB |
 | seatune_bias | cascode mirrors, code and mode steering, pin drivers | VDD VSS IREF IGM B0 B1 B2 LP PD ITA IRX ISETB IBIN IBUF IREFO PDO PDBO BO0 BO1 BO2 |
@@ -66,6 +76,17 @@ The buffer is wired as a follower at the macro level (INN to OUT). The servo's e
 output EAO and the replica tail gate TG are joined at the macro level, and the B amplifier's input
 bias IBIN is fed from the bias bank into the CCII's Z node.
 
+The conveyor core (seatune_ta, seatune_ccii, seatune_camp) is drawn in Magic by layout/core.tcl
+and one short script a cell, which place the kit's generated devices in rows in a matching order
+and wire them with straight metal. The CCII's translinear loop is drawn as common-centroid groups
+with dummies, and its body-tied NMOS sit in isolated p-wells over a deep n-well. The TA's input
+pair is drawn A B B A, its mirrors interdigitated, and the B amplifier's units form one
+common-centroid row with dummies at both ends. The capacitor, servo, bias bank and buffer stay
+schematic with estimated wire loads. The drawn core is shown below (doc/figures/core_layout.png,
+made from the GDS by tools/layout_png.py).
+
+![drawn conveyor core](doc/figures/core_layout.png)
+
 ## 2. Pins
 
 The macro's pins are listed below. The digital pins swing to VDD.
@@ -75,15 +96,14 @@ The macro's pins are listed below. The digital pins swing to VDD.
 | VDD  | supply    | 3.0 to 3.6 V |
 | VSS  | supply    | ground |
 | VIN  | input     | signal, DC at VDD/2, a gate |
-| VOUT | output    | section output, drives 2 pF, follows VIN within 20 mV of DC |
+| VOUT | output    | section output, drives 2 pF, DC level as in section 3 |
 | IREF | input     | 10 uA reference current into a diode to VSS |
 | B0, B1, B2 | input | pole code, B = (1 + code)/3 |
 | LP   | input     | 1 selects low-pass, 0 all-pass |
 | PD   | input     | 1 powers down, Schmitt input with a weak pull-up |
 
-In power-down every gate is clamped off and VOUT is high impedance. The capacitor node O is
-left floating, so it drifts towards a rail, and the wake-up figure is taken from O at VSS and at
-VDD. The kit rates VGS to 3.3 V, so operation from 3.3 to 3.6 V lies outside that rating, although
+In power-down every gate is clamped off and VOUT is high impedance. The capacitor node O and the
+section output X are held at VIN. The wake bench still starts O at VSS and at VDD. The kit rates VGS to 3.3 V, so operation from 3.3 to 3.6 V lies outside that rating, although
 devices whose gate or drain swings rail to rail use L of 0.6 um (NMOS) and 0.5 um (PMOS) or more.
 
 ## 3. Results
