@@ -80,15 +80,14 @@ typ: setup netlists
 	    grep -E ' = |=' build/typ/$$bench.log | grep -v '^Not a sign-off' ; \
 	done; exit $$status
 
-# Thirty fixed-seed mismatch samples of the ap bench at tt and ss_hot. The
-# servo's offset moves the pole and no row holds the poles under mismatch, so
-# their spread is recorded here, misses too.
+# Thirty fixed-seed mismatch samples of the ap bench at tt and ss_hot, with
+# the spread of the poles recorded, misses too.
 RECORD_CORNERS := tt ss_hot
 RECORD         := doc/records/pole_mismatch.txt
 
 mismatch: setup netlists
 	@mkdir -p $(dir $(RECORD))
-	@echo "# signoff sim $(CONFIG) ap --corner CORNER: 30 samples, schematic netlists" > $(RECORD)
+	@echo "# signoff sim $(CONFIG) ap --corner CORNER: 30 samples, extracted core, other blocks schematic" > $(RECORD)
 	@for corner in $(RECORD_CORNERS); do \
 	    signoff sim $(CONFIG) ap --corner $$corner > build/mismatch_$$corner.log 2>&1; \
 	    grep -E '^ap [a-z_]+ mismatch: ' build/mismatch_$$corner.log | tr ',' '\n' \
@@ -135,7 +134,9 @@ x-gain: setup netlists layout
 	@run="signoff sim $(CONFIG) tl --corner $(FIVE_CORNERS) -j 2 --out build/records/x-gain"; \
 	echo "$$run"; $$run > build/records/x-gain.log 2>&1 || exit 1; \
 	{ echo "# make x-gain: $$run"; echo; \
-	  grep -E '^Not a sign-off' build/records/x-gain.log; echo; \
+	  grep -E '^Not a sign-off' build/records/x-gain.log; \
+	  echo "Cells that signoff does not name as schematic run from their extracted layout."; \
+	  echo "The plan asks a of 0.97 or more; design note 20 gives the cause of the low-pass miss."; echo; \
 	  printf '%-8s  %-8s  %-10s  %-8s  %-8s\n' corner y_to_x y_to_x_lp gmrx_ap gmrx_lp; \
 	  grep -E '^tl [a-z_]+: ' build/records/x-gain.log | sed -E 's/^tl ([a-z_]+): .*/\1 &/' | \
 	  awk '{ corner = $$1; line = $$0; \

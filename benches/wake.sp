@@ -29,10 +29,10 @@ rpd    pds    pd    1k
 xdut   vdd 0 vin vout iref b0 b1 b2 lpin pd  seatune
 cload  vout   0     2p
 
-* O floats in power-down, so it may sit at either rail when PD falls.
+* O starts at either rail, and the power-down gates pull it to VIN before PD falls.
 .ic v(xdut.o)={o_high*vdd}
 
-* X and O float in power-down. A 1 TOhm shunt on every node lets the
+* Bias nodes float in power-down. A 1 TOhm shunt on every node lets the
 * powered-down operating point converge without the transient fallback.
 .option rshunt=1e12
 

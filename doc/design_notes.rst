@@ -267,7 +267,8 @@ What remains is a dip of X while the x stage itself comes up. Its NMOS-follower
 node N2 falls from VDD faster than the PMOS-follower node N1 rises, so the
 output PMOS conducts before the output NMOS. The wake bench prints the largest
 excursion of VOUT from its settled band, once VOUT has first entered it, as
-wake.excursion_mv. Releasing the X gate only when the x stage is biased would
+wake.excursion_mv: 365 mV at tt and 938 mV at ff_cold on the extracted core
+in the sign-off run of the README, section 3. Releasing the X gate only when the x stage is biased would
 remove the dip, and it was not built.
 
 18. TA output headroom
@@ -275,13 +276,24 @@ remove the dip, and it was not built.
 
 At ss_hot the TA's cascode bias device MT3 sat in triode (0.300 V of VDS against
 0.341 V of VDSAT), and the z-copy cascode MPC kept 54 mV at DC, because VPC
-was two stacked PMOS diodes below VDD. The PMOS gain-2 mirror is now a
-wide-swing cascode: the diode MP1 has a cascode MP1C of its own, whose source
-P1 tracks the output node PC whatever VPC is, and VPC comes from one weak
-diode MPS1 (2/2 um, about nine times the current density of the cascodes). PC
-then sits about three overdrives below VDD. In a scratch block run of the TA
-at ss_hot, 3.0 V and ZC at 1.55 V, MPC has 0.77 V of VDS against 0.32 V of
-VDSAT.
+was two stacked PMOS diodes below VDD. Both TA mirrors are now wide-swing
+cascodes. Each mirror's diode has a cascode of its own (MP1C, MN3C), whose
+source tracks the output's cascode source whatever the gate bias, and each
+gate bias comes from one weak diode. MPS1 runs at five times the PMOS cascodes'
+current density and MNS1 at six times the NMOS one's, so the mirror outputs sit
+about 1.2 and 1.45 overdrives from their rails.
+
+The first try set MPS1 at ten times the density. A headroom run at the
+crossings (``make crossings``) then put the PMOS diode-side cascode MP1C
+286 mV into triode at ff, 105 C and 3.0 V, where the servo's current raises
+the overdrive, and the PMOS source of the NMOS cascode stack (MPB3, whose gate
+was VPC) 136 mV into triode. MPB3 now copies a diode at the cascodes' density
+(MPS2, fed by one tail unit MT4). The same run put the CCII's follower sink MR3
+57 mV into triode in low-pass mode at ss, 105 C and low resistors, and its bias
+mirrors moved from 2/4 um to 2.8/2.8 um fingers at the same area, which lowers
+their VDSAT by about 0.1 V. After both changes no biased device of the signal
+path is within 50 mV of triode at any crossing, in both modes, at codes 0 and
+7, with VIN 50 mV either side of its DC level (doc/records/crossings.txt).
 
 19. DC level of VOUT
 ====================
@@ -319,6 +331,9 @@ only moves the guard ring's tap implant too close to the thick-oxide gate
 (pSD.i, pSD.j), so gates are contacted at both ends with their own vias.
 Magic extracts no well junctions, so the 65 fF at X that stood for the
 body-tied devices' wells stays in seatune_vdcc.
+
+22. Wiring of the drawn core
+============================
 
 The first drawn core ran every net on a track along its whole row and over a
 metal4 spine at the cell's edge. The extracted wiring put 60 to 100 fF on the

@@ -50,11 +50,11 @@ The findings, with their severity, fix and coverage, are listed below.
      - serious
      - M1 to M4 of the x stage have their bodies at their own sources, and the
        follower drains sit on diodes that match the output pair's VDS.
-       a holds 0.97 or more in the all-pass state at every corner, but reads
-       0.960 in the low-pass state at ss_hot (design note 13).
-     - tl (y_to_x in the all-pass state, gmrx_ap, gmrx_lp), lp and ap rows;
-       a in the low-pass state only in scratch runs, listed in
-       signoff/pending
+       a holds 0.98 or more in the all-pass state at every corner, but reads
+       0.966 in the low-pass state at ss_hot, for the cause of design
+       note 20, and the low-pass gain row that it sets is met.
+     - tl (y_to_x and y_to_x_lp, gmrx_ap, gmrx_lp), lp and ap rows;
+       ``make x-gain`` (doc/records/x_gain_lp.txt)
      - partly
    * - DR-3
      - A dead LP pin passed every row.
@@ -88,9 +88,10 @@ The findings, with their severity, fix and coverage, are listed below.
        17·fp/f_b dB and eat the pole window.
      - serious
      - Short mirrors in the B amplifier and the CCII's z path (x-to-z lag of
-       1.8 degrees at 4 MHz at tt). The all-pass state of Iset_Rx sits at a
-       gm·Rx of 1.89 to 1.91, below 2a, to flatten the lift (design note 11).
-       The model with these poles is not built yet.
+       1.8 degrees at 4 MHz at tt), shorter wiring of the drawn core (design
+       note 22). The x-stage current sets gm·Rx at 1.83 to 1.86, below 2a, to
+       flatten the lift (design notes 11 and 16). The model with these poles
+       is not built yet.
      - ap at every corner; model_f90 (later)
      - partly
    * - DR-7
@@ -105,27 +106,30 @@ The findings, with their severity, fix and coverage, are listed below.
      - A servo offset of 2.4 mV at dV = 19 mV moves gm by 13%.
      - serious
      - dV of 103 to 126 mV over the five corners (operating points of
-       scratch copies of the tl deck, schematic) and a replica of four
-       10/1 um units a side.
-     - ``make mismatch``, recorded in doc/records/pole_mismatch.txt (code-7
-       pole at ss_hot 8.06 MHz or more over 30 samples)
+       scratch copies of the tl deck, schematic), a replica of four 10/1 um
+       units a side, the dV resistor in eight segments and larger servo
+       mirrors (design note 15).
+     - own rows ap_pole_code0_mc_corners and ap_pole_code7_mc_corners;
+       ``make mismatch`` (doc/records/pole_mismatch.txt)
      - now
    * - DR-9
      - Pin inverters and clamps see 3.6 V gate to source, above the kit's
        3.3 V rating.
      - serious
-     - Rail-to-rail devices have L of 0.6 um (NMOS) and 0.5 um (PMOS) or more.
-       The safe-operating-area run and the datasheet statement are not made
-       yet.
-     - SOA run per corner (later)
-     - partly
+     - Rail-to-rail devices have L of 0.6 um (NMOS) and 0.5 um (PMOS) or more,
+       the CCII's NMOS z cascode among them. The README states that 3.3 to
+       3.6 V and the power-down edges lie outside the kit's rating.
+     - ``make soa`` (doc/records/soa.txt: 216 of 431 devices above 3.3 V at
+       some instant, largest 4.36 V)
+     - now
    * - DR-10
      - Headroom at ss, 105 C, low R and 3.0 V.
      - medium
-     - Plain sources, single-diode TA loads, an NMOS-input buffer and a
-       PMOS-input error amplifier.
-     - crossing runs with a headroom print (later)
-     - later
+     - Plain sources, an NMOS-input buffer, a PMOS-input error amplifier,
+       wide-swing TA cascodes (R-24) and lower-vdsat CCII bias mirrors.
+     - ``make crossings`` (doc/records/crossings.txt: no signal-path device
+       within 50 mV of triode)
+     - now
    * - DR-11
      - O drifts to a rail in power-down, and a short power-down misses the
        slew of 20 pF.
@@ -142,15 +146,18 @@ The findings, with their severity, fix and coverage, are listed below.
      - The servo holds its tail off without IIN. PD has a Schmitt input and a
        weak pull-up, code and LP are gated by PD, and no pin has a resistor
        pull.
-     - idd with pins at the rails; IREF-open run (later)
-     - partly
+     - idd with pins at the rails; ``make iref-open``
+       (doc/records/iref_open.txt: the macro does not bias, and O stays at
+       the rail where it started)
+     - now
    * - DR-13
      - Switching mirror gates shares charge and steps the output.
      - low
      - Codes and modes steer drain currents in the bias bank and the B
        amplifier.
-     - job; code-stepping run (later)
-     - partly
+     - job; ``make code-step`` (doc/records/code_step.txt: every step settles
+       within one period, excursions up to 98 mV)
+     - now
    * - DR-14
      - Wake phase picks up the DC ramp, IREF counted in VDD, power-down
        current read too early.
@@ -177,9 +184,11 @@ The findings, with their severity, fix and coverage, are listed below.
    * - DR-17
      - One 20 pF MIM device breaks the kit's area limit.
      - low
-     - Four cap_cmim units of 5 pF.
-     - DRC once drawn (later)
-     - later
+     - Four cap_cmim units of 5 pF. The capacitor stays schematic, since only
+       the conveyor core is drawn.
+     - unit size, 3333 um² each against the kit's 5625 um²; no DRC, as the
+       capacitor is not drawn
+     - partly
    * - DR-18
      - About 27 core-minutes of transients per sign-off.
      - low
@@ -225,9 +234,9 @@ The findings, with their severity, fix and coverage, are listed below.
        0.1 V, which a slicer reads as extra edges.
      - medium
      - O and X held at VIN in power-down, and the TA's bias slowed to the
-       x stage's (design note 17). A dip of about 0.5 V remains.
+       x stage's (design note 17). A dip of 3 to 938 mV remains (wake bench).
      - wake.excursion_mv, quoted in the README
-     - now
+     - partly
    * - R-23
      - A reader of the specification looks for a translinear current
        amplifier for B and finds a mirror.

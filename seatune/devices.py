@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from seatune import netlist
-from seatune.measure import run_path
+from seatune.measure import run_command, run_path
 
 # ---- limits -----------------------------------------------------------------------
 HEADROOM_LIMIT = 0.050
@@ -311,15 +311,7 @@ def parser():
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
-    try:
-        figures = args.run(args)
-    except (OSError, ValueError, KeyError) as error:
-        print(f"devices {args.command}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_command(parser(), argv, "devices", (OSError, ValueError, KeyError))
 
 
 if __name__ == "__main__":

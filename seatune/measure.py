@@ -350,16 +350,21 @@ def parser():
     return top
 
 
-def main(argv=None):
-    args = parser().parse_args(argv)
+def run_command(top, argv, program, errors=(OSError, ValueError)):
+    """Run the chosen subcommand and print its figures, or its error and exit 1."""
+    args = top.parse_args(argv)
     try:
         figures = args.run(args)
-    except (OSError, ValueError) as error:
-        print(f"measure {args.command}: {error}", file=sys.stderr)
+    except errors as error:
+        print(f"{program} {args.command}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run_command(parser(), argv, "measure")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 from seatune.devices import number, read_table, write_csv
-from seatune.measure import (PERIOD_SLACK, column, read_columns, run_path, settle_time,
-                             sine_fit)
+from seatune.measure import (PERIOD_SLACK, column, read_columns, run_command, run_path,
+                             settle_time, sine_fit)
 
 # Whole periods before a step that are taken as settled
 SETTLED_PERIODS = 4
@@ -164,15 +164,7 @@ def parser():
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
-    try:
-        figures = args.run(args)
-    except (OSError, ValueError) as error:
-        print(f"transients {args.command}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_command(parser(), argv, "transients")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 * ==============================================================================
 * seatune.spice  First-order all-pass and low-pass section macro
 * ==============================================================================
-* Hand-written. Node O floats in power-down and drifts towards a rail.
+* Hand-written. In power-down the TA's gates hold O and X at VIN.
 
 .include seatune_vdcc.spice
 

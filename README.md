@@ -14,8 +14,8 @@ and a transfer function
 Setting gm·Rx near 2 gives the all-pass and gm·Rx near 1 the low-pass, and B = (1 + code)/3 moves
 the pole. In low-pass mode gm·Rx is set slightly below the follower gain a, which places a zero at
 about twelve times the pole to cancel the loop's excess phase. Above that zero the low-pass response
-flattens, at -17 dB (ff_cold) to -35 dB (ss_hot) at 20 MHz in the lp bench on the schematic
-netlists (`signoff sim signoff/seatune.toml lp --corner C` at the five corners).
+flattens, at -16.6 dB (ff_cold) to -39.7 dB (ss_hot) at 20 MHz in the lp bench of the sign-off
+run in section 3.
 
 ## 1. Blocks
 
@@ -103,66 +103,133 @@ The macro's pins are listed below. The digital pins swing to VDD.
 | PD   | input     | 1 powers down, Schmitt input with a weak pull-up |
 
 In power-down every gate is clamped off and VOUT is high impedance. The capacitor node O and the
-section output X are held at VIN. The wake bench still starts O at VSS and at VDD. The kit rates VGS to 3.3 V, so operation from 3.3 to 3.6 V lies outside that rating, although
-devices whose gate or drain swings rail to rail use L of 0.6 um (NMOS) and 0.5 um (PMOS) or more.
+section output X are held at VIN. The wake bench still starts O at VSS and at VDD. Section 3 states
+what operation from 3.3 to 3.6 V means against the kit's rating. The macro has no clocked logic:
+the code bits, LP and PD drive transistor-level inverters and steering switches in the bias bank.
 
 ## 3. Results
 
-The table below holds the figures of the last sign-off run, `signoff run signoff/seatune.toml`,
-on the schematic netlists with estimated wire loads. Each figure is the worst over the corners
-that its row covers, and the corner is named. No figure comes from an extracted layout or from
-the model yet.
+The table below holds the figures of the last sign-off run, `signoff run signoff/seatune.toml`
+as `.ci/run` made it on a clean clone of commit 223d4c1 with an empty HOME (exit 0, 23 min 7 s on
+8 cores). Every bench ran the conveyor core (seatune_ta, seatune_ccii, seatune_camp) from its
+extracted layout, with capacitance only, and the other blocks from their schematics with estimated
+wire loads. No figure comes from the model yet. Each figure is the worst over the corners that its
+row covers, the corner is named, and the margin is the distance to the limit there.
 
-| row | figure | limit | worst | where | status |
-|-----|--------|-------|-------|-------|--------|
-| ap_pole_code0 | all-pass -90 degree frequency, code 0 | at most 2 MHz | 1.890 MHz | ff_cold | met |
-| ap_pole_code7 | all-pass -90 degree frequency, code 7 | at least 8 MHz | 8.726 MHz | ss_hot | met |
-| ap_mag_hi | all-pass magnitude, 100 kHz to 20 MHz, highest | at most 1.5 dB | 0.630 dB | ff_hot | met |
-| ap_mag_lo | all-pass magnitude, 100 kHz to 20 MHz, lowest | at least -1.5 dB | -0.160 dB | ss_hot | met |
-| ap_mag_hi_mc | as ap_mag_hi, 30 mismatch samples at tt | at most 1.5 dB | 1.131 dB | tt sample 22 | met |
-| ap_mag_lo_mc | as ap_mag_lo, 30 mismatch samples at tt | at least -1.5 dB | -0.634 dB | tt sample 28 | met |
-| ap_mag_hi_mc_corners | as ap_mag_hi, 30 samples at every corner (own row) | at most 1.5 dB | 1.219 dB | ff_hot sample 22 | met |
-| ap_mag_lo_mc_corners | as ap_mag_lo, 30 samples at every corner (own row) | at least -1.5 dB | -1.161 dB | ss_cold sample 28 | met |
-| lp_gain | low-pass gain at 100 kHz, worst code | within ±0.5 dB | -0.388 dB | ss_hot | met |
-| thd | THD, 100 mVpp at 1 MHz, code 2 | at most -40 dBc | -54.60 dBc | ss_hot | met |
-| idd_active | supply current awake, worst code and mode | at most 2.4 mA | 2.056 mA | tt only | met |
-| idd_pd | supply current powered down | at most 2 uA | 0.015 uA | ff_hot | met |
-| wake | wake-up to 3 degrees at 4 MHz | at most 5 us | 1.75 us | tt | met |
-| buf_pm | buffer phase margin into 2 pF | at least 55 deg | 69.8 deg | ff_cold | met |
-| tl_peak | translinear transfer peaking to 1 GHz | at most 2 dB | 0.072 dB | ff_hot | met |
-| servo_pm | gm servo phase margin | at least 55 deg | 81.4 deg | ss_cold | met |
-| job_typ | whole macro, all-pass phase at 4 MHz | -102 to -80 deg | -87.0 deg | tt only | met |
-| job_corners | as job_typ at every corner | -108 to -67 deg | -72.8 deg | ff_cold | met |
-| job_lp_typ | whole macro, low-pass phase at 4 MHz | -52 to -40 deg | -43.4 deg | tt only | met |
-| job_lp_corners | as job_lp_typ at every corner | -55 to -34 deg | -35.9 deg | ff_cold | met |
-| model_f90 | model against transistors, -90 degree frequency | at most 5% | not measured | | pending |
-| thd_stretch | THD, stretch | at most -50 dBc | -54.60 dBc | ss_hot | met |
-| noise_stretch | input noise, 100 kHz to 10 MHz, .noise estimate | at most 200 uVrms | 137.0 uVrms | ss_hot | met |
+| row | figure | limit | worst | where | margin | status |
+|-----|--------|-------|-------|-------|--------|--------|
+| ap_pole_code0 | all-pass -90 degree frequency, code 0 | at most 2 MHz | 1.830 MHz | ff_cold | 0.170 MHz (8.5%) | met |
+| ap_pole_code7 | all-pass -90 degree frequency, code 7 | at least 8 MHz | 8.523 MHz | ss_hot | 0.523 MHz (6.5%) | met |
+| ap_mag_hi | all-pass magnitude, 100 kHz to 20 MHz, highest | at most 1.5 dB | 0.752 dB | ff_hot | 0.75 dB | met |
+| ap_mag_lo | all-pass magnitude, 100 kHz to 20 MHz, lowest | at least -1.5 dB | -0.164 dB | ss_hot | 1.34 dB | met |
+| ap_mag_hi_mc | as ap_mag_hi, 30 mismatch samples at tt | at most 1.5 dB | 1.103 dB | tt sample 13 | 0.40 dB | met |
+| ap_mag_lo_mc | as ap_mag_lo, 30 mismatch samples at tt | at least -1.5 dB | -0.323 dB | tt sample 26 | 1.18 dB | met |
+| ap_mag_hi_mc_corners | as ap_mag_hi, 30 samples at every corner (own row) | at most 1.5 dB | 1.339 dB | ff_hot sample 13 | 0.16 dB | met |
+| ap_mag_lo_mc_corners | as ap_mag_lo, 30 samples at every corner (own row) | at least -1.5 dB | -0.759 dB | ss_cold sample 26 | 0.74 dB | met |
+| ap_pole_code0_mc_corners | as ap_pole_code0, 30 samples at every corner (own row) | at most 2 MHz | 1.980 MHz | ff_cold sample 10 | 0.020 MHz (1.0%) | met |
+| ap_pole_code7_mc_corners | as ap_pole_code7, 30 samples at every corner (own row) | at least 8 MHz | 8.169 MHz | ss_hot sample 24 | 0.169 MHz (2.1%) | met |
+| lp_gain | low-pass gain at 100 kHz, worst code | within ±0.5 dB | -0.342 dB | ss_hot | 0.16 dB | met |
+| thd | THD, 100 mVpp at 1 MHz, code 2 | at most -40 dBc | -53.83 dBc | ss_hot | 13.8 dB | met |
+| idd_active | supply current awake, worst code and mode | at most 2.4 mA | 2.006 mA | tt only | 0.39 mA (16%) | met |
+| idd_pd | supply current powered down | at most 2 uA | 0.015 uA | ff_hot | 1.99 uA | met |
+| wake | wake-up to 3 degrees at 4 MHz | at most 5 us | 1.5 us | tt | 3.5 us | met |
+| startup | supply ramp of 10 us to 3 degrees at 4 MHz (own row) | at most 20 us | 8.0 us | ss_hot | 12 us | met |
+| buf_pm | buffer phase margin into 2 pF | at least 55 deg | 70.1 deg | ff_hot | 15.1 deg | met |
+| loop_pm | the section's own loop at code 7, broken at O (own row) | at least 55 deg | 70.1 deg | ff_hot | 15.1 deg | met |
+| tl_peak | translinear transfer peaking to 1 GHz | at most 2 dB | 0.146 dB | ff_hot | 1.85 dB | met |
+| servo_pm | gm servo phase margin | at least 55 deg | 63.8 deg | ss_cold | 8.8 deg | met |
+| b_code7 | B at code 7 with the CCII's z output on its input (own row) | 2.640 to 2.693 | 2.6437 | ff_hot | 0.0037 (0.14%) | met |
+| job_typ | whole macro, all-pass phase at 4 MHz | -102 to -80 deg | -88.8 deg | tt only | 8.8 deg | met |
+| job_corners | as job_typ at every corner | -108 to -67 deg | -102.9 deg | ss_hot | 5.1 deg | met |
+| job_lp_typ | whole macro, low-pass phase at 4 MHz | -52 to -40 deg | -44.0 deg | tt only | 4.0 deg | met |
+| job_lp_corners | as job_lp_typ at every corner | -55 to -34 deg | -52.9 deg | ss_hot | 2.1 deg | met |
+| dc_level_ap | VOUT - VIN at DC, all-pass (own row) | within ±20 mV | -68.1 mV | ff_hot | -48.1 mV | pending |
+| dc_level_lp | VOUT - VIN at DC, low-pass (own row) | within ±20 mV | -90.3 mV | ff_hot | -70.3 mV | pending |
+| model_f90 | model against transistors, -90 degree frequency | at most 5% | not measured | | | pending |
+| thd_stretch | THD, stretch | at most -50 dBc | -53.83 dBc | ss_hot | 3.8 dB | met |
+| noise_stretch | input noise, 100 kHz to 10 MHz, .noise estimate | at most 200 uVrms | 136.0 uVrms | ss_hot | 64 uVrms | met |
 
-The verdict of that run is SIGNOFF OPEN. The model row has no bench yet, and it stands in
-signoff/pending with the parts not built yet (the drawn core, the model, the planted faults and the
-datasheet), with the runs not made yet and one budget of the plan still missed: the y-to-x gain a
-reads 0.960 in the low-pass state at ss_hot, below 0.97, in a scratch copy of the tl deck (design
-note 13). The design notes (doc/design_notes.rst) keep the failures met on the way, with their
-causes and fixes.
+The verdict of that run is SIGNOFF OPEN, and each drawn cell's own configuration
+(signoff/seatune_ta.toml, seatune_ccii.toml, seatune_camp.toml) ends in SIGNOFF PASS in the same
+run: zero DRC errors, an LVS match, and its block row on the extracted netlist at tt, ss_hot and
+ff_cold (TA gm 0.489 to 0.670 mS, CCII y-to-x gain 0.978 to 0.982, B at code 7 2.662 to 2.667).
+The planted layout fault (every guard ring tied to its rail) is caught by LVS of seatune_ccii.
+The own layout-rule rows read an LU.b margin of 18.1 um or more and no line wide enough for the
+wide-line spacing rules in any drawn cell.
+
+Four rows are met by a thin margin. The code-0 pole over the mismatch samples at ff_cold and the
+code-7 pole at ss_hot leave 1.0% and 2.1%, because the five corners and 30 samples fill the window
+to within about 3% (design note 15). B at code 7 sits 0.14% above its lower bound at ff_hot,
+from the CCII's z sink on the B amplifier's input (design note 14). The highest all-pass magnitude
+over the samples at every corner leaves 0.16 dB.
+
+Further figures of the same run are listed below.
+
+| figure | value | run |
+|--------|-------|-----|
+| VOUT - VIN at DC, all-pass | +13.8 mV (ss_cold) to -68.1 mV (ff_hot), -22.2 mV at tt | ap bench |
+| VOUT - VIN at DC, low-pass | +5.6 mV (ss_cold) to -90.3 mV (ff_hot), -34.3 mV at tt | lp bench |
+| largest VOUT excursion from its settled band after PD falls | 3 mV (ss_cold) to 938 mV (ff_cold), 365 mV at tt | wake bench, excursion_mv |
+| low-pass response at 20 MHz, code 2 | -16.6 dB (ff_cold) to -39.7 dB (ss_hot) | lp bench |
+| y-to-x gain a, all-pass and low-pass states | 0.982 to 0.985, and 0.966 (ss_hot) to 0.982 | tl bench |
+
+VOUT follows VIN within the DC levels above, not within 20 mV. The offset is the x stage's, whose
+follower and output VGS move apart with temperature and process (design note 19), and the rows
+dc_level_ap and dc_level_lp stand in signoff/pending. The wake-up excursion is a dip of VOUT while
+the x stage biases up, after O and X have been held at VIN in power-down (design note 17). The plan
+asks a of 0.97 or more, and the low-pass state reads 0.966 at ss_hot (design note 20,
+doc/records/x_gain_lp.txt).
+
+The runs too long for CI are recorded in doc/records/, each with the command that made it, on the
+extracted core. At the six crossings of the ranges no locked row is missed, and no biased device of
+the signal path comes within 50 mV of triode (crossings.txt). With IREF open the macro does not
+bias, and O stays at the rail where it started (iref_open.txt). Code and mode steps under a 4 MHz
+tone settle within one period of 0.25 us, with excursions of up to 98 mV at ff_hot
+(code_step.txt).
+
+The kit rates VGS to 3.3 V for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more, and every device
+whose gate or drain swings rail to rail has those lengths. Operation from 3.3 to 3.6 V lies outside
+that rating, and so do the wake-up and power-down edges. The terminal-voltage record (soa.txt)
+finds 216 of 431 devices above 3.3 V at some instant: at 3.6 V every rail-to-rail device sees the
+supply, and during the power-down edges some nodes swing past the rails, the largest figure being
+4.36 V across the servo's weak pull-up at ff_cold. The kit's lifetime figures hold up to its
+rated 3.3 V, so gate-oxide and hot-carrier wear above it are not covered, and a part run from 3.3
+to 3.6 V has no rated lifetime.
+
+The design notes (doc/design_notes.rst) keep the failures met on the way, with their causes and
+fixes, and doc/design_review.rst keeps the review findings with their covering rows and runs.
 
 ## 4. Use
 
-The sign-off tool `signoff` must be on PATH, with the kit under `$PDK_ROOT`, ngspice 45 and
-xschem. Only a verdict of SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that
-every failing item stands in signoff/pending, which CI prints.
+The tools that the project needs are on the machine: `signoff` on PATH, the kit under
+`$PDK_ROOT`, ngspice 45, xschem, Magic and a Python with the klayout module in `$PYTHON_EXE`.
+Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN
+means that every failing item stands in signoff/pending, which CI prints.
 
-The typical characterisation runs every bench once at tt (figures in build/typ/):
-
-    make typ
-
-The tests and the sign-off, as CI runs them:
+The main job builds the netlists and the drawn core, runs the tests and signs off every
+configuration in signoff/, as CI does (.ci/run calls it):
 
     make check
 
-One bench at one corner, while designing:
+The tests alone:
+
+    make test
+
+While designing, one bench at one corner, and every bench at tt (figures in build/typ/):
 
     make sim BENCH=ap CORNER=ss_hot
+    make typ
+
+The runs too long for CI write their records in doc/records/, misses included:
+
+| target | record |
+|--------|--------|
+| `make crossings` | each block's shortest bench and a headroom list at six crossings of the ranges |
+| `make soa` | largest \|VGS\|, \|VGD\| and \|VDS\| of every device at the five corners |
+| `make iref-open` | the macro awake with IREF open |
+| `make code-step` | code and mode steps under a 4 MHz tone |
+| `make x-gain` | the x stage's y-to-x gain in both states |
+| `make mismatch` | 30 mismatch samples of the poles at tt and ss_hot |
 
 ## 5. Files
 
@@ -170,16 +237,17 @@ The project is laid out as follows.
 
 | path | contents |
 |------|----------|
-| cells/ | xschem leaf cells and symbols (seatune_ta, seatune_ccii, seatune_camp, seatune_cap, seatune_ref, seatune_bias, seatune_buf) |
+| cells/ | xschem leaf cells and symbols, and the generators of the bias and servo schematics and of the symbols |
 | spice/ | seatune_vdcc (TA, CCII and B amplifier) and seatune (the macro), written by hand |
-| benches/ | ngspice testbenches, one per sign-off figure group |
-| seatune/ | measurement code that the benches' post commands run |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
-| tools/ | generators of the regular schematics (seatune_bias, seatune_ref) and of the symbols |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review record and design notes |
+| layout/ | the Magic scripts of the drawn core: core.tcl and one a cell |
+| benches/ | ngspice testbenches: the macro's, one block bench per drawn cell, and the recorded runs' |
+| seatune/ | measurement and record code that the benches' post commands and the make targets run |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted layout fault in tests/faults/ |
+| tools/ | the layout rule script, the layout picture script and the records' configuration |
+| signoff/ | sign-off configurations (the macro's and one a drawn cell), the specification's limits and the pending list |
+| doc/ | design review record, design notes, records and figures |
 
-The schematics of seatune_bias and seatune_ref are typed out by tools/bias_schematic.py and
-tools/ref_schematic.py (`make schematics`) through the sheet writer tools/sheet.py, and every symbol
-by tools/make_symbol.py (`make symbols`). The other cells and both SPICE
-files are written by hand.
+The schematics of seatune_bias and seatune_ref are typed out by cells/bias_schematic.py and
+cells/ref_schematic.py (`make schematics`) through the sheet writer cells/sheet.py, and every symbol
+by cells/make_symbol.py (`make symbols`). The other cells, both SPICE files and the layout scripts
+are written by hand.
