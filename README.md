@@ -192,9 +192,8 @@ whose gate or drain swings rail to rail has those lengths. Operation from 3.3 to
 that rating, and so do the wake-up and power-down edges. The terminal-voltage record (soa.txt)
 finds 216 of 431 devices above 3.3 V at some instant: at 3.6 V every rail-to-rail device sees the
 supply, and during the power-down edges some nodes swing past the rails, the largest figure being
-4.36 V across the servo's weak pull-up at ff_cold. The kit's lifetime figures hold up to its
-rated 3.3 V, so gate-oxide and hot-carrier wear above it are not covered, and a part run from 3.3
-to 3.6 V has no rated lifetime.
+4.36 V across the servo's weak pull-up at ff_cold. The kit rates these devices to 3.3 V only,
+so the kit gives no lifetime for a part run from 3.3 to 3.6 V, and this design claims none.
 
 The design notes (doc/design_notes.rst) keep the failures met on the way, with their causes and
 fixes, and doc/design_review.rst keeps the review findings with their covering rows and runs.
