@@ -110,7 +110,7 @@ the code bits, LP and PD drive transistor-level inverters and steering switches 
 ## 3. Results
 
 The table below holds the figures of the last sign-off run, `signoff run signoff/seatune.toml`
-as `.ci/run` made it on a clean clone of commit 223d4c1 with an empty HOME (exit 0, 23 min 7 s on
+as `.ci/run` made it on a clean clone of commit 9e95dc8 with an empty HOME (exit 0, 22 min 4 s on
 8 cores). Every bench ran the conveyor core (seatune_ta, seatune_ccii, seatune_camp) from its
 extracted layout, with capacitance only, and the other blocks from their schematics with estimated
 wire loads. No figure comes from the model yet. Each figure is the worst over the corners that its
