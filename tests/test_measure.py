@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from datafiles import figures, write_data
+
 from seatune import measure, response
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -18,21 +20,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ---- helpers --------------------------------------------------------------------
-
-def write_data(path, t, columns):
-    """Write a file as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
-    names = ["time"] + list(columns)
-    rows = np.column_stack([t] + list(columns.values()))
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def figures(output):
-    pairs = [line.split(" = ") for line in output.splitlines()]
-    return {name: float(value) for name, value in pairs}
-
 
 def run_main(capsys, *argv):
     status = measure.main([str(arg) for arg in argv])

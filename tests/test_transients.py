@@ -8,23 +8,11 @@ import math
 import numpy as np
 import pytest
 
+from datafiles import figures, write_data
+
 from seatune import transients
 
 FREQUENCY = 4e6
-
-
-def write_data(path, t, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([t] + list(columns.values()))
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def figures(output):
-    pairs = [line.split(" = ") for line in output.splitlines()]
-    return {name: float(value) for name, value in pairs}
 
 
 def stepped_tone(glitch, tau, step=3e-6, stop=7e-6, dt=1e-9):
