@@ -268,8 +268,8 @@ node N2 falls from VDD faster than the PMOS-follower node N1 rises, so the
 output PMOS conducts before the output NMOS. The wake bench prints the largest
 excursion of VOUT from its settled band, once VOUT has first entered it, as
 wake.excursion_mv: 365 mV at tt and 938 mV at ff_cold on the extracted core
-in the sign-off run of the README, section 3. Releasing the X gate only when the x stage is biased would
-remove the dip, and it was not built.
+in the sign-off run of the README, section 3. Releasing the X gate only when
+the x stage is biased would remove the dip, and it was not built.
 
 18. TA output headroom
 ======================
