@@ -1,0 +1,743 @@
+# ==============================================================================
+# model.py  Model of the section's errors and noise, from block runs
+# ==============================================================================
+#
+# The section, with the blocks' finite impedances (s = j 2 pi f):
+#
+#   CCII x port    i_x = (V_X - a V_IN - v_nx) / Z_x          current into x
+#   x to z         i_z = k_z i_x                               current out of z
+#   node Z         i_in = (i_z + i_nz) Y_bin / (Y_bin + Y_zo + s C_wz)
+#   B amplifier    i_b = B i_in + i_nb                         drawn out of O
+#   node X         gm (V_O - V_IN) + i_nt = i_x + Y_X V_X
+#                  Y_X = Y_ta + Y_bi + s C_wx
+#   node O         Y_O V_O = -i_b,  Y_O = s C + s C_wo + Y_tp + Y_bo
+#   buffer         V_OUT = A(s) (V_X + v_nb)
+#
+# Each of gm, a, k_z and B carries the in-loop pole that its block run shows,
+# Z_x is Rx with the x port's inductive rise, and every
+# admittance Y is a conductance and a capacitance from its block run. With
+# V_IN = 1 and no noise this gives K(s) = V_X / V_IN, which for a = 1, ideal
+# blocks and gm Rx = 2 is the all-pass (B gm - s C (gm Rx - 1)) / (B gm + s C).
+#
+# The blocks are simulated one at a time at the operating point that the whole
+# macro gives their ports at the corner (read from the macro's .op), so each is
+# biased by the servo and the bias bank as it is in the section.
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+import numpy as np
+
+from seatune import response
+from seatune.netlist import spice_number
+
+BOLTZMANN = 1.380649e-23
+CODES = range(8)
+
+# Bands of the fits: the low-frequency value is read at F_LOW, and each pole
+# or capacitance is fitted over F_FIT, which holds every code's pole.
+F_LOW = 1e5
+F_FIT = (1e6, 3e7)
+# The sweeps of the runs, and the noise band of the specification
+AC_SWEEP = "dec 50 1e5 1e8"
+NOISE_BAND = (1e5, 1e7)
+
+
+# ==============================================================================
+# Parametric forms
+# ==============================================================================
+
+def pole(f, value, f_pole):
+    """value / (1 + j f / f_pole)"""
+    return value / (1 + 1j * np.asarray(f) / f_pole)
+
+
+def admittance(f, g, c):
+    """g + j 2 pi f c"""
+    return g + 2j * math.pi * np.asarray(f) * c
+
+
+def port_impedance(f, rx, l_x):
+    """Rx + j w L_x: the x port's Thevenin impedance, whose rise with frequency
+    is the follower loop's falling gain."""
+    return rx + 2j * math.pi * np.asarray(f) * l_x
+
+
+def second_order(f, gain, f_n, q):
+    """gain / (1 + j f/(Q f_n) - (f/f_n)^2): the buffer as a follower."""
+    x = np.asarray(f) / f_n
+    return gain / (1 + 1j * x / q - x * x)
+
+
+# ==============================================================================
+# Parameters of the blocks
+# ==============================================================================
+
+@dataclass
+class Section:
+    """One corner's block parameters, each named with the run that gives it."""
+    corner: str
+    temp: float
+    # TA (blocks run, input at INP): gm and its in-loop pole
+    gm: float
+    f_ta: float
+    # TA output (blocks run, ZC driven): conductance and capacitance at X
+    g_ta: float
+    c_ta: float
+    # TA input at INP (blocks run), on node O
+    g_tp: float
+    c_tp: float
+    # CCII x port in each state (blocks run): a, Rx, L_x and the x-to-z gain
+    a: dict
+    f_a: dict
+    rx: dict
+    l_x: dict
+    k_z: dict
+    f_xz: dict
+    # CCII z output conductance and capacitance (blocks run, Z driven)
+    g_zo: dict
+    c_zo: dict
+    # B amplifier at every code (blocks run): B, its pole, input and output admittances
+    b: list
+    f_b: list
+    g_bin: list
+    c_bin: list
+    g_bo: list
+    c_bo: list
+    # Buffer (blocks run): follower gain, natural frequency, Q, input admittance
+    buf_gain: float
+    buf_fn: float
+    buf_q: float
+    g_bi: float
+    c_bi: float
+    # The 20 pF capacitor at the corner (blocks run) and the estimated wire loads
+    c: float
+    c_wx: float
+    c_wz: float
+    c_wo: float
+    # Noise densities (noise run), on the model's frequency grid
+    noise_f: list = field(default_factory=list)
+    s_nt: list = field(default_factory=list)     # TA output current, A^2/Hz
+    s_nx: list = field(default_factory=list)     # CCII open x voltage, V^2/Hz
+    s_nz: list = field(default_factory=list)     # CCII z current, A^2/Hz
+    s_nb: list = field(default_factory=list)     # B amplifier with its bias, A^2/Hz
+    s_buf: list = field(default_factory=list)    # buffer output voltage, V^2/Hz
+
+    def gm_rx(self, state):
+        return self.gm * self.rx[state]
+
+
+STATES = ("allpass", "lowpass")
+
+
+# ==============================================================================
+# The section's equations
+# ==============================================================================
+
+def nodes(p, f, code, state, sources=None):
+    """Solve the three equations for V_X, V_O and i_x at each frequency.
+
+    sources: V_IN and the noise sources i_nt, v_nx, i_nz, i_nb (default V_IN = 1).
+    """
+    f = np.asarray(f, dtype=float)
+    s = 2j * math.pi * f
+    src = {"v_in": 1.0, "i_nt": 0.0, "v_nx": 0.0, "i_nz": 0.0, "i_nb": 0.0}
+    src.update(sources or {})
+
+    gm = pole(f, p.gm, p.f_ta)
+    a = pole(f, p.a[state], p.f_a[state])
+    z_x = port_impedance(f, p.rx[state], p.l_x[state])
+    k_z = pole(f, p.k_z[state], p.f_xz[state])
+    b = pole(f, p.b[code], p.f_b[code])
+    y_bin = admittance(f, p.g_bin[code], p.c_bin[code])
+    share = y_bin / (y_bin + admittance(f, p.g_zo[state], p.c_zo[state]) + s * p.c_wz)
+    y_x = admittance(f, p.g_ta, p.c_ta) + admittance(f, p.g_bi, p.c_bi) + s * p.c_wx
+    y_o = s * (p.c + p.c_wo) + admittance(f, p.g_tp, p.c_tp) \
+        + admittance(f, p.g_bo[code], p.c_bo[code])
+
+    v_x = np.empty(len(f), dtype=complex)
+    v_o = np.empty(len(f), dtype=complex)
+    i_x = np.empty(len(f), dtype=complex)
+    for k in range(len(f)):
+        # unknowns (V_X, V_O, i_x)
+        m = np.array([
+            [-1.0, 0.0, z_x[k]],                        # x port
+            [-y_x[k], gm[k], -1.0],                     # node X
+            [0.0, y_o[k], b[k] * share[k] * k_z[k]],    # node O
+        ], dtype=complex)
+        rhs = np.array([
+            -a[k] * src["v_in"] - src["v_nx"],
+            gm[k] * src["v_in"] - src["i_nt"],
+            -b[k] * share[k] * src["i_nz"] - src["i_nb"],
+        ], dtype=complex)
+        v_x[k], v_o[k], i_x[k] = np.linalg.solve(m, rhs)
+    return v_x, v_o, i_x
+
+
+def buffer(p, f):
+    return second_order(f, p.buf_gain, p.buf_fn, p.buf_q)
+
+
+def k_of_s(p, f, code, state):
+    """K(s) = V_X / V_IN."""
+    return nodes(p, f, code, state)[0]
+
+
+def vout(p, f, code, state):
+    """V_OUT / V_IN, with the buffer's response."""
+    return k_of_s(p, f, code, state) * buffer(p, f)
+
+
+def minus90_hz(p, code, state="allpass"):
+    f = np.logspace(5, 8, 3001)
+    return response.minus90_hz(f, k_of_s(p, f, code, state))
+
+
+def input_noise(p, code=2, r_source=1e3):
+    """Input-referred noise density (V^2/Hz) on the noise grid, and its rms (V)
+    over the specification's band, each block's source taken as uncorrelated
+    with the others, and the 1 kOhm source resistor's own noise included."""
+    f = np.asarray(p.noise_f)
+    h = vout(p, f, code, "allpass")
+    out = np.zeros(len(f))
+    for name, density in (("i_nt", p.s_nt), ("v_nx", p.s_nx),
+                          ("i_nz", p.s_nz), ("i_nb", p.s_nb)):
+        v_x = nodes(p, f, code, "allpass", {"v_in": 0.0, name: 1.0})[0]
+        out += np.abs(v_x * buffer(p, f)) ** 2 * np.asarray(density)
+    out += np.asarray(p.s_buf)
+    kelvin = p.temp + 273.15
+    density = out / np.abs(h) ** 2 + 4 * BOLTZMANN * kelvin * r_source
+    band = (f >= NOISE_BAND[0] * 0.999) & (f <= NOISE_BAND[1] * 1.001)
+    return f, density, math.sqrt(np.trapezoid(density[band], f[band]))
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+PINS = """\
+vdd    vdd    0     {vdd}
+vrefs  vrefs  0     {vdd}
+iref   vrefs  iref  10u
+rref   vrefs  iref  10meg
+vsig   sig    0     dc {vin_dc} ac 1
+rsig   sig    vin   1k
+vb0    b0s    0     {vdd*(code-2*floor(code/2))}
+vb1    b1s    0     {vdd*(floor(code/2)-2*floor(code/4))}
+vb2    b2s    0     {vdd*floor(code/4)}
+vlp    lps    0     {vdd*lp}
+vpd    pds    0     0
+rb0    b0s    b0    1k
+rb1    b1s    b1    1k
+rb2    b2s    b2    1k
+rlp    lps    lpin  1k
+rpd    pds    pd    1k
+"""
+
+# Nodes of the macro whose .op voltages bias the block runs
+OP_NODES = ["vin", "x", "o", "z", "ita", "irx", "isetb", "ibuf", "pdo", "pdbo",
+            "bo0", "bo1", "bo2"]
+
+
+def preamble(title, header, netlist, root, macro=False):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if macro:
+        lines += [f".include {root}/spice/seatune_vdcc.spice",
+                  f".include {root}/spice/seatune.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def op_prints(tag):
+    """Print each bias node of the macro as 'op_TAG_NODE = value'."""
+    lines = []
+    for node in OP_NODES:
+        net = "vin" if node == "vin" else f"xdut.{node}"
+        lines.append(f"  let op_{tag}_{node} = v({net})")
+        lines.append(f"  print op_{tag}_{node}")
+    return "\n".join(lines)
+
+
+def macro_deck(header, netlist, root):
+    """The whole macro: .op at every code in all-pass and at code 2 in low-pass,
+    and the all-pass response at X and VOUT at every code."""
+    loop = []
+    for code in CODES:
+        loop += [f"alterparam code={code}", "reset", "op", op_prints(f"ap{code}"),
+                 f"ac {AC_SWEEP}",
+                 "let hx_re = real(v(xdut.x)/v(vin))",
+                 "let hx_im = imag(v(xdut.x)/v(vin))",
+                 "let ho_re = real(v(vout)/v(vin))",
+                 "let ho_im = imag(v(vout)/v(vin))",
+                 f"wrdata macro_code{code}.txt hx_re hx_im ho_re ho_im",
+                 "destroy all"]
+    loop += ["alterparam code=2", "alterparam lp=1", "reset", "op", op_prints("lp2"),
+             f"ac {AC_SWEEP}",
+             "let hx_re = real(v(xdut.x)/v(vin))",
+             "let hx_im = imag(v(xdut.x)/v(vin))",
+             "let ho_re = real(v(vout)/v(vin))",
+             "let ho_im = imag(v(vout)/v(vin))",
+             "wrdata macro_lp2.txt hx_re hx_im ho_re ho_im"]
+    return (preamble("seatune model: whole macro, op and AC at every code", header,
+                     netlist, root, macro=True)
+            + ".param code=2 lp=0\n.param vin_dc={vdd/2}\n" + PINS
+            + "xdut   vdd 0 vin vout iref b0 b1 b2 lpin pd  seatune\n"
+            + "cload  vout   0     2p\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + "\n".join(loop) + "\n.endc\n.end\n")
+
+
+def source(name, node, dc, ac=0):
+    """A held port: a voltage source at its DC level, with an AC magnitude."""
+    level = dc if isinstance(dc, str) else f"{dc:.9g}"
+    return f"{name:<12} {node:<10} 0 dc {level} ac {ac}"
+
+
+def blocks_deck(header, netlist, root, op, loads):
+    """Every block alone, its ports held at the macro's .op voltages.
+
+    Three AC runs: forward (inputs driven), reverse (x, ZC and OUT driven) and
+    z (the CCII's z driven)."""
+    ap, lp = op["ap2"], op["lp2"]
+    rails = [source("vpd", "pd", ap["pdo"]), source("vpdb", "pdb", ap["pdbo"])]
+    lines = [f"vdd vdd 0 {{vdd}}"] + rails
+    forward, reverse, zrun, outputs = [], [], [], []
+
+    # TA: INP on O, INN on VIN, ZC on X
+    lines += [source("vta_inp", "ta_inp", ap["o"]), source("vta_inn", "ta_inn", ap["vin"]),
+              source("vta_zc", "ta_zc", ap["x"]), source("vta_ita", "ta_ita", ap["ita"]),
+              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb seatune_ta"]
+    forward += ["vta_inp"]
+    reverse += ["vta_zc"]
+    outputs += ["i(vta_zc)", "i(vta_inp)"]
+
+    # CCII in each state: Y on VIN, X on X, Z on Z
+    for state, o in (("ap", ap), ("lp", lp)):
+        lines += [source(f"v{state}_y", f"{state}_y", o["vin"]),
+                  source(f"v{state}_x", f"{state}_x", o["x"]),
+                  source(f"v{state}_z", f"{state}_z", o["z"]),
+                  source(f"v{state}_irx", f"{state}_irx", o["irx"]),
+                  f"x{state} vdd 0 {state}_y {state}_x {state}_z {state}_irx pd pdb seatune_ccii"]
+        forward += [f"v{state}_y"]
+        reverse += [f"v{state}_x"]
+        zrun += [f"v{state}_z"]
+        outputs += [f"i(v{state}_x)", f"i(v{state}_z)"]
+
+    # B amplifier at every code: IN on Z, OUT on O, the code lines as in the macro
+    for code in CODES:
+        o = op[f"ap{code}"]
+        n = f"b{code}"
+        lines += [source(f"v{n}_in", f"{n}_in", o["z"]), source(f"v{n}_out", f"{n}_out", o["o"]),
+                  source(f"v{n}_set", f"{n}_set", o["isetb"]),
+                  source(f"v{n}_c0", f"{n}_c0", o["bo0"]), source(f"v{n}_c1", f"{n}_c1", o["bo1"]),
+                  source(f"v{n}_c2", f"{n}_c2", o["bo2"]),
+                  f"x{n} vdd 0 {n}_in {n}_out {n}_set {n}_c0 {n}_c1 {n}_c2 pd pdb seatune_camp"]
+        forward += [f"v{n}_in"]
+        reverse += [f"v{n}_out"]
+        outputs += [f"i(v{n}_in)", f"i(v{n}_out)"]
+
+    # Buffer: a follower on X into its load
+    lines += [source("vbf_inp", "bf_inp", ap["x"]), source("vbf_ib", "bf_ib", ap["ibuf"]),
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
+              f"cbf_load bf_out 0 {loads['vout']:.6g}"]
+    forward += ["vbf_inp"]
+    outputs += ["v(bf_out)", "i(vbf_inp)"]
+
+    # The capacitor
+    lines += [source("vcp", "cp_top", ap["o"]), "xcp cp_top 0 seatune_cap"]
+    forward += ["vcp"]
+    outputs += ["i(vcp)"]
+
+    def run(name, driven):
+        body = [f"alter {src} acmag={1 if src in driven else 0}"
+                for src in forward + reverse + zrun]
+        body += [f"ac {AC_SWEEP}"]
+        names = []
+        for k, vector in enumerate(outputs):
+            body += [f"let re{k} = real({vector})", f"let im{k} = imag({vector})"]
+            names += [f"re{k}", f"im{k}"]
+        body += [f"wrdata blocks_{name}.txt {' '.join(names)}", "destroy all"]
+        return body
+
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    control += run("forward", forward) + run("reverse", reverse) + run("z", zrun)
+    return (preamble("seatune model: block runs", header, netlist, root)
+            + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"), outputs
+
+
+def noise_deck(header, netlist, root, op):
+    """Each block's noise at code 2 in all-pass, each output on its own run:
+    the TA's ZC current, the CCII's open x voltage and z current, the B
+    amplifier's OUT current with the bias bank that feeds it, and the buffer's
+    output. Currents are read through current-controlled voltage sources of
+    1 V/A, which are noiseless."""
+    ap = op["ap2"]
+    lines = ["vdd vdd 0 {vdd}", source("vpd", "pd", ap["pdo"]), source("vpdb", "pdb", ap["pdbo"])]
+    # TA
+    lines += [source("vta_inp", "ta_inp", ap["o"], 1), source("vta_inn", "ta_inn", ap["vin"]),
+              source("vta_zc", "ta_zc", ap["x"]), source("vta_ita", "ta_ita", ap["ita"]),
+              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb seatune_ta",
+              "hta nta 0 vta_zc 1"]
+    # CCII, x open as in the section
+    lines += [source("vcc_y", "cc_y", ap["vin"], 1), source("vcc_z", "cc_z", ap["z"]),
+              source("vcc_irx", "cc_irx", ap["irx"]),
+              "xcc vdd 0 cc_y cc_x cc_z cc_irx pd pdb seatune_ccii",
+              "hcc ncz 0 vcc_z 1"]
+    # B amplifier at code 2 with its bias bank; the bank's other outputs are held
+    lines += ["vbrefs brefs 0 {vdd}", "ibref brefs biref 10u", "rbref brefs biref 10meg",
+              source("vbb0", "bb0", 0.0), source("vbb1", "bb1", "{vdd}"),
+              source("vbb2", "bb2", 0.0), source("vblp", "blp", 0.0), source("vbpd", "bpd", 0.0),
+              source("vbita", "bita", ap["ita"]), source("vbirx", "birx", ap["irx"]),
+              source("vbibuf", "bibuf", ap["ibuf"]),
+              source("vbout", "bout", ap["o"], 1),
+              "xbbias vdd 0 biref bigm bb0 bb1 bb2 blp bpd bita birx bisetb bz bibuf birefo"
+              " bpdo bpdbo bbo0 bbo1 bbo2 seatune_bias",
+              "xbref vdd 0 birefo bigm btg btg bpdo bpdbo seatune_ref",
+              "xbamp vdd 0 bz bout bisetb bbo0 bbo1 bbo2 bpdo bpdbo seatune_camp",
+              "hbo nbo 0 vbout 1"]
+    # Buffer
+    lines += [source("vbf_inp", "bf_inp", ap["x"], 1), source("vbf_ib", "bf_ib", ap["ibuf"]),
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
+              "cbf_load bf_out 0 2.03p"]
+    runs = [("nt", "v(nta)", "vta_inp"), ("nx", "v(cc_x)", "vcc_y"), ("nz", "v(ncz)", "vcc_y"),
+            ("nb", "v(nbo)", "vbout"), ("buf", "v(bf_out)", "vbf_inp")]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    for k, (name, output, src) in enumerate(runs):
+        control += [f"noise {output} {src} dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+                    f"setplot noise{2 * k + 1}",
+                    f"let s_{name} = onoise_spectrum^2",
+                    f"wrdata noise_{name}.txt s_{name}"]
+    return (preamble("seatune model: block noise", header, netlist, root)
+            + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+class RunError(RuntimeError):
+    """A simulation that failed or printed what could not be read."""
+
+
+def spiceinit(folder):
+    """ngspice's start-up file for the runs: one thread and the kit's OSDI models."""
+    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(osdi.glob("*.osdi"))
+    if not models:
+        raise RunError(f"no OSDI models under {osdi}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {model}" for model in models]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name, deck, outputs=()):
+    """Run one deck in folder; fail on an error, a non-zero exit or a missing output."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b|no such vector|failed|singular|timestep too small",
+                           line, re.IGNORECASE)]
+    if status != 0 or errors:
+        raise RunError(f"{name}: ngspice exit {status}; " + "; ".join(errors[:3]))
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise RunError(f"{name}: no {', '.join(missing)} written")
+    return text
+
+
+def printed(text, prefix):
+    """'name = value' lines whose name starts with prefix."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"\s*({prefix}\w*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"unparsed line {line.strip()!r}") from None
+    return values
+
+
+def operating_points(text):
+    """{'ap0': {'x': ...}, ..., 'lp2': {...}} from the macro's printed .op."""
+    values = printed(text, "op_")
+    points = {}
+    for tag in [f"ap{code}" for code in CODES] + ["lp2"]:
+        points[tag] = {}
+        for node in OP_NODES:
+            key = f"op_{tag}_{node}"
+            if key not in values:
+                raise RunError(f"macro .op: no {key}")
+            points[tag][node] = values[key]
+    return points
+
+
+def read_table(path, columns=None):
+    """A wrdata file with its names on the first line: frequency and columns."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise RunError(f"{path}: too few lines")
+    names = lines[0]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise RunError(f"{path}: a line is not numeric") from None
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise RunError(f"{path}: ragged or not finite")
+    if columns is not None and len(names) != columns + 1:
+        raise RunError(f"{path}: {len(names) - 1} columns, expected {columns}")
+    return names, data
+
+
+def complex_columns(path, count):
+    """frequency and count complex columns written as re0 im0 re1 im1 ..."""
+    _, data = read_table(path, 2 * count)
+    f = data[:, 0]
+    return f, [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
+
+
+# ==============================================================================
+# Parameters from the runs
+# ==============================================================================
+
+def wire_loads(root):
+    """The estimated wire loads of the macro's SPICE (farads by net)."""
+    loads = {}
+    for name in ("seatune_vdcc", "seatune"):
+        for line in (Path(root) / "spice" / f"{name}.spice").read_text().splitlines():
+            fields = line.split()
+            if len(fields) == 4 and fields[0].lower().startswith("cw"):
+                loads[fields[1].lower()] = spice_number(fields[3])
+    for net in ("x", "z", "o", "vout"):
+        if net not in loads:
+            raise RunError(f"no estimated wire load on {net.upper()} in spice/")
+    return loads
+
+
+def band(f, span):
+    return (f >= span[0] * 0.999) & (f <= span[1] * 1.001)
+
+
+def at(f, values, frequency):
+    """The value at the sweep point nearest frequency."""
+    return values[int(np.argmin(np.abs(np.log(f / frequency))))]
+
+
+def fit_pole(f, h, span=F_FIT):
+    """h0 and f_p of h0 / (1 + j f/f_p): h0 at F_LOW, 1/f_p by least squares
+    of Im(h0/h - 1) = f/f_p over span."""
+    h0 = at(f, h, F_LOW).real
+    m = band(f, span)
+    y = np.imag(h0 / h[m] - 1)
+    inverse = np.sum(f[m] * y) / np.sum(f[m] ** 2)
+    return h0, (1 / inverse if inverse > 0 else math.inf)
+
+
+def fit_admittance(f, y, span=F_FIT):
+    """g and c of g + j w c: g at F_LOW, c by least squares over span."""
+    w = 2 * math.pi * f
+    m = band(f, span)
+    return at(f, y, F_LOW).real, float(np.sum(w[m] * y[m].imag) / np.sum(w[m] ** 2))
+
+
+def fit_inductance(f, z, span=F_FIT):
+    """Rx and L_x of Rx + j w L_x: Rx at F_LOW, L_x by least squares over span."""
+    w = 2 * math.pi * f
+    m = band(f, span)
+    return at(f, z, F_LOW).real, float(np.sum(w[m] * z[m].imag) / np.sum(w[m] ** 2))
+
+
+def fit_second_order(f, h, span=(1e6, 1e8)):
+    """gain, f_n and Q of gain / (1 + j x/Q - x^2), x = f/f_n."""
+    gain = at(f, h, F_LOW).real
+    m = band(f, span)
+    q = gain / h[m]
+    inv_fn2 = -np.sum(f[m] ** 2 * (q.real - 1)) / np.sum(f[m] ** 4)
+    inv_qfn = np.sum(f[m] * q.imag) / np.sum(f[m] ** 2)
+    f_n = 1 / math.sqrt(inv_fn2) if inv_fn2 > 0 else math.inf
+    return gain, f_n, (1 / (inv_qfn * f_n) if inv_qfn > 0 else math.inf)
+
+
+def block_vectors(folder, outputs):
+    """The three AC runs of the blocks deck, each vector by its name."""
+    runs = {}
+    for run in ("forward", "reverse", "z"):
+        f, columns = complex_columns(Path(folder) / f"blocks_{run}.txt", len(outputs))
+        runs[run] = dict(zip(outputs, columns))
+    return f, runs
+
+
+def noise_densities(folder, f_grid=None):
+    densities = {}
+    for name in ("nt", "nx", "nz", "nb", "buf"):
+        names, data = read_table(Path(folder) / f"noise_{name}.txt", 1)
+        if f_grid is None:
+            f_grid = data[:, 0]
+        elif len(data) != len(f_grid) or not np.allclose(data[:, 0], f_grid):
+            raise RunError(f"noise_{name}.txt: frequencies differ from the other runs")
+        densities[name] = data[:, 1]
+    return f_grid, densities
+
+
+def section_from_runs(folder, outputs, loads, corner, temp):
+    """Every parameter of Section from the blocks and noise runs in folder.
+
+    Current signs: i(V) of a holding source is the current that leaves its node
+    into the source, so a block's current into its port is -i(V)."""
+    f, r = block_vectors(folder, outputs)
+    fwd, rev, zrun = r["forward"], r["reverse"], r["z"]
+    values = {"corner": corner, "temp": temp}
+
+    # TA: ZC current per volt at INP (forward), ZC admittance (reverse)
+    values["gm"], values["f_ta"] = fit_pole(f, fwd["i(vta_zc)"])
+    values["g_ta"], values["c_ta"] = fit_admittance(f, -rev["i(vta_zc)"])
+    values["g_tp"], values["c_tp"] = fit_admittance(f, -fwd["i(vta_inp)"])
+
+    # CCII: Z_x = V_X / i_x with Y held (reverse); a = i_x Z_x per volt at Y
+    # with X held (forward); k_z = z current per x current (reverse)
+    for key in ("a", "f_a", "rx", "l_x", "k_z", "f_xz", "g_zo", "c_zo"):
+        values[key] = {}
+    for state, tag in zip(STATES, ("ap", "lp")):
+        i_x = -rev[f"i(v{tag}_x)"]
+        z_x = 1 / i_x
+        values["rx"][state], values["l_x"][state] = fit_inductance(f, z_x)
+        values["a"][state], values["f_a"][state] = fit_pole(f, fwd[f"i(v{tag}_x)"] * z_x)
+        values["k_z"][state], values["f_xz"][state] = fit_pole(f, rev[f"i(v{tag}_z)"] / i_x)
+        values["g_zo"][state], values["c_zo"][state] = fit_admittance(f, -zrun[f"i(v{tag}_z)"])
+
+    # B amplifier: OUT current per IN current (forward), both admittances
+    for key in ("b", "f_b", "g_bin", "c_bin", "g_bo", "c_bo"):
+        values[key] = []
+    for code in CODES:
+        i_in, i_out = -fwd[f"i(vb{code}_in)"], -fwd[f"i(vb{code}_out)"]
+        b, f_b = fit_pole(f, i_out / i_in)
+        g_bin, c_bin = fit_admittance(f, i_in)
+        g_bo, c_bo = fit_admittance(f, -rev[f"i(vb{code}_out)"])
+        for key, value in zip(("b", "f_b", "g_bin", "c_bin", "g_bo", "c_bo"),
+                              (b, f_b, g_bin, c_bin, g_bo, c_bo)):
+            values[key].append(value)
+
+    # Buffer and capacitor
+    values["buf_gain"], values["buf_fn"], values["buf_q"] = fit_second_order(f, fwd["v(bf_out)"])
+    values["g_bi"], values["c_bi"] = fit_admittance(f, -fwd["i(vbf_inp)"])
+    values["c"] = fit_admittance(f, -fwd["i(vcp)"])[1]
+    values["c_wx"], values["c_wz"], values["c_wo"] = loads["x"], loads["z"], loads["o"]
+
+    noise_f, s = noise_densities(folder)
+    values.update(noise_f=list(noise_f), s_nt=list(s["nt"]), s_nx=list(s["nx"]),
+                  s_nz=list(s["nz"]), s_nb=list(s["nb"]), s_buf=list(s["buf"]))
+    return Section(**values)
+
+
+def macro_response(folder, name):
+    """Frequency, V_X/V_IN and V_OUT/V_IN of one macro AC run."""
+    f, (h_x, h_out) = complex_columns(Path(folder) / f"{name}.txt", 2)
+    return f, h_x, h_out
+
+
+# ==============================================================================
+# One corner: the runs and the model's figures
+# ==============================================================================
+
+def run_corner(folder, header, netlist, root, corner, temp):
+    """The macro, blocks and noise runs in folder, and the Section they give."""
+    folder = Path(folder)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise RunError(f"{path} is missing")
+    spiceinit(folder)
+    text = ngspice(folder, "macro", macro_deck(header, netlist, root),
+                   [f"macro_code{code}.txt" for code in CODES] + ["macro_lp2.txt"])
+    op = operating_points(text)
+    loads = wire_loads(root)
+    deck, outputs = blocks_deck(header, netlist, root, op, loads)
+    ngspice(folder, "blocks", deck, [f"blocks_{run}.txt" for run in ("forward", "reverse", "z")])
+    ngspice(folder, "noise", noise_deck(header, netlist, root, op),
+            [f"noise_{name}.txt" for name in ("nt", "nx", "nz", "nb", "buf")])
+    return section_from_runs(folder, outputs, loads, corner, temp)
+
+
+def figures(p, folder):
+    """The model's figures and its -90 degree error against the macro's AC."""
+    out = [("gm_ms", p.gm * 1e3), ("f_ta_mhz", p.f_ta / 1e6), ("c_pf", p.c * 1e12)]
+    for state, tag in zip(STATES, ("ap", "lp")):
+        out += [(f"a_{tag}", p.a[state]), (f"rx_{tag}_kohm", p.rx[state] / 1e3),
+                (f"gmrx_{tag}", p.gm_rx(state)), (f"kz_{tag}", p.k_z[state]),
+                (f"f_xz_{tag}_mhz", p.f_xz[state] / 1e6)]
+    errors = []
+    for code in CODES:
+        f, h_x, _ = macro_response(folder, f"macro_code{code}")
+        transistors = response.minus90_hz(f, h_x)
+        modelled = minus90_hz(p, code)
+        error = 100 * (modelled / transistors - 1)
+        errors.append(abs(error))
+        out += [(f"b_code{code}", p.b[code]), (f"f90_code{code}_mhz", modelled / 1e6),
+                (f"f90_code{code}_transistors_mhz", transistors / 1e6),
+                (f"f90_code{code}_err_pct", error)]
+    out.append(("f90_err_pct", max(errors)))
+
+    # All-pass magnitude at VOUT (code 2) and low-pass gain, model and transistors
+    f, _, h_out = macro_response(folder, "macro_code2")
+    m = band(f, (1e5, 20e6))
+    mag = 20 * np.log10(np.abs(vout(p, f[m], 2, "allpass")))
+    out += [("mag_max_db", float(mag.max())), ("mag_min_db", float(mag.min()))]
+    f, _, h_lp = macro_response(folder, "macro_lp2")
+    lp = 20 * math.log10(abs(vout(p, np.array([F_LOW]), 2, "lowpass")[0]))
+    out += [("lp_gain_db", lp),
+            ("lp_gain_transistors_db", 20 * math.log10(abs(at(f, h_lp, F_LOW))))]
+    out.append(("in_uvrms", input_noise(p)[2] * 1e6))
+    return out
+
+
+def save(p, path):
+    import json
+    Path(path).write_text(json.dumps(asdict(p), indent=1, default=float) + "\n")
+
+
+def load(path):
+    import json
+    return Section(**json.loads(Path(path).read_text()))
+
+
+def command_bench(args):
+    """The command bench: the environment that signoff sets gives the corner."""
+    env = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                 "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            raise RunError(f"{name} is not set")
+        env[name] = os.environ[name]
+    folder = Path(env["SIGNOFF_DIR"])
+    p = run_corner(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], Path.cwd(),
+                   env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]))
+    save(p, folder / "model.json")
+    return figures(p, folder)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m seatune.model", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+    bench = commands.add_parser("bench", help="block runs, macro AC and the model at "
+                                "the corner in SIGNOFF_* (the model bench)")
+    bench.set_defaults(run=command_bench)
+    return top
+
+
+def main(argv=None):
+    from seatune.measure import run_command
+    return run_command(parser(), argv, "seatune.model", errors=(OSError, ValueError, RunError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
