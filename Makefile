@@ -113,7 +113,7 @@ iref-open: RUN_CORNERS := tt,ss_cold,ff_hot
 code-step: RUN_BENCHES := code_step
 code-step: RUN_CORNERS := $(FIVE_CORNERS)
 
-.PHONY: crossings soa iref-open code-step x-gain
+.PHONY: crossings soa iref-open code-step x-gain model-sweep
 
 crossings soa iref-open code-step: setup netlists layout
 	@mkdir -p build/records doc/records
@@ -124,6 +124,33 @@ crossings soa iref-open code-step: setup netlists layout
 	    --corners $(RUN_CORNERS) --command "make $@: $$run" --status $$status \
 	    --record doc/records/$(subst -,_,$@).txt || status=1; \
 	exit $$status
+
+# The model over temperature: the model bench at the five corners gives each
+# process its header and the transistors' corner points, and the sweep runs
+# the blocks and the macro at every 10 C at tt, ss and ff.
+MODEL_SWEEP := build/model-sweep
+comma       := ,
+
+model-sweep: setup netlists layout
+	@mkdir -p $(MODEL_SWEEP) doc/records doc/figures
+	@run="signoff sim $(CONFIG) model --corner $(FIVE_CORNERS) -j 3 --out $(MODEL_SWEEP)/corners"; \
+	echo "$$run"; $$run > $(MODEL_SWEEP)/corners.log 2>&1 || { tail -5 $(MODEL_SWEEP)/corners.log; exit 1; }
+	$(PYTHON) -m seatune.model sweep $(MODEL_SWEEP)/corners/spec/model --out $(MODEL_SWEEP)/points \
+	    --record doc/records/model_sweep.txt -j 4 \
+	    --command "make model-sweep: seatune.model sweep after the model bench at $(FIVE_CORNERS)"
+	$(PYTHON) tools/datasheet_plots.py poles $(MODEL_SWEEP) doc/figures/pole_temperature.png
+	@echo "distortion from the model at the five corners"
+	@for corner in $(subst $(comma), ,$(FIVE_CORNERS)); do echo $$corner; done | \
+	xargs -P 3 -I{} sh -c 'mkdir -p $(MODEL_SWEEP)/thd/{} && \
+	    $(PYTHON) -m seatune.distortion $(MODEL_SWEEP)/thd/{} \
+	        --header $(MODEL_SWEEP)/corners/spec/model/{}/header.spice \
+	        --netlist $(MODEL_SWEEP)/corners/spec/model/{}/cells.spice \
+	        --macro-log $(MODEL_SWEEP)/corners/spec/model/{}/macro.log \
+	        --out $(MODEL_SWEEP)/thd/{}.txt > $(MODEL_SWEEP)/thd/{}.log 2>&1 || \
+	    { echo "distortion at {} failed"; tail -3 $(MODEL_SWEEP)/thd/{}.log; exit 255; }'
+	@{ echo "# make model-sweep: seatune.distortion on the model bench's runs at $(FIVE_CORNERS)"; echo; \
+	  for corner in $(subst $(comma), ,$(FIVE_CORNERS)); do echo "## $$corner"; echo; \
+	      cat $(MODEL_SWEEP)/thd/$$corner.txt; echo; done; } > doc/records/model_thd.txt
 
 # The y-to-x gain of the x stage in both states at the five corners, from the
 # tl bench; design note 20 gives the cause of the low-pass figure.

@@ -8,14 +8,16 @@
 #   x to z         i_z = k_z i_x                               current out of z
 #   node Z         i_in = (i_z + i_nz) Y_bin / (Y_bin + Y_zo + s C_wz)
 #   B amplifier    i_b = B i_in + i_nb                         drawn out of O
-#   node X         gm (V_O - V_IN) + i_nt = i_x + Y_X V_X
+#   node X         gm V_O - gm_n V_IN + i_nt = i_x + Y_X V_X
 #                  Y_X = Y_ta + Y_bi + s C_wx
 #   node O         Y_O V_O = -i_b,  Y_O = s C + s C_wo + Y_tp + Y_bo
-#   buffer         V_OUT = A(s) (V_X + v_nb)
+#   buffer         V_OUT = A(f) (V_X + v_nb)
 #
-# Each of gm, a, k_z and B carries the in-loop pole that its block run shows,
-# Z_x is Rx with the x port's inductive rise, and every
-# admittance Y is a conductance and a capacitance from its block run. With
+# Each of gm, a, k_z and B carries the in-loop poles and zero that its block
+# run shows,
+# Z_x is Rx with the x port's inductive rise, every admittance Y is a
+# conductance and a capacitance from its block run, and the buffer's A(f) is
+# its block run's response as it stands. With
 # V_IN = 1 and no noise this gives K(s) = V_X / V_IN, which for a = 1, ideal
 # blocks and gm Rx = 2 is the all-pass (B gm - s C (gm Rx - 1)) / (B gm + s C).
 #
@@ -46,6 +48,8 @@ F_LOW = 1e5
 F_FIT = (1e6, 3e7)
 # The sweeps of the runs, and the noise band of the specification
 AC_SWEEP = "dec 50 1e5 1e8"
+# The load on VOUT in every bench, besides the wire's estimate
+C_LOAD = 2e-12
 NOISE_BAND = (1e5, 1e7)
 
 
@@ -53,26 +57,30 @@ NOISE_BAND = (1e5, 1e7)
 # Parametric forms
 # ==============================================================================
 
-def pole(f, value, f_pole):
-    """value / (1 + j f / f_pole)"""
-    return value / (1 + 1j * np.asarray(f) / f_pole)
+def lag(f, f_p, f_n, f_z):
+    """(1 + j f/f_z) / (1 + j f/f_p - (f/f_n)^2): two poles and a zero, as a
+    mirror's pole with the feed-forward of its gate capacitance gives them.
+    f_p is set by the sum of the pole time constants and f_n by their product.
+    A negative f_z is a right-half-plane zero."""
+    f = np.asarray(f)
+    return (1 + 1j * f / f_z) / (1 + 1j * f / f_p - (f / f_n) ** 2)
 
 
-def admittance(f, g, c):
-    """g + j 2 pi f c"""
-    return g + 2j * math.pi * np.asarray(f) * c
+def lag_hz(f_p, f_n, f_z):
+    """The single pole with the same phase slope at low frequency."""
+    return 1 / (1 / f_p - 1 / f_z)
 
 
-def port_impedance(f, rx, l_x):
-    """Rx + j w L_x: the x port's Thevenin impedance, whose rise with frequency
-    is the follower loop's falling gain."""
-    return rx + 2j * math.pi * np.asarray(f) * l_x
+# No lag at all
+NO_LAG = [math.inf, math.inf, math.inf]
 
 
-def second_order(f, gain, f_n, q):
-    """gain / (1 + j f/(Q f_n) - (f/f_n)^2): the buffer as a follower."""
-    x = np.asarray(f) / f_n
-    return gain / (1 + 1j * x / q - x * x)
+def admittance(f, y):
+    """y = [g, c, d]: g + s c + s^2 d, a conductance and a capacitance, and the
+    real part that a capacitance gives when it is seen through a lagging gain."""
+    g, c, d = y
+    s = 2j * math.pi * np.asarray(f)
+    return g + s * c + s * s * d
 
 
 # ==============================================================================
@@ -81,41 +89,35 @@ def second_order(f, gain, f_n, q):
 
 @dataclass
 class Section:
-    """One corner's block parameters, each named with the run that gives it."""
+    """One corner's block parameters. Each transfer is a low-frequency value and
+    its lag [f_p, f_n, f_z], each admittance [g, c, d]."""
     corner: str
     temp: float
-    # TA (blocks run, input at INP): gm and its in-loop pole
+    # TA, blocks run: gm from INP and from INN, output at ZC, input at INP
     gm: float
-    f_ta: float
-    # TA output (blocks run, ZC driven): conductance and capacitance at X
-    g_ta: float
-    c_ta: float
-    # TA input at INP (blocks run), on node O
-    g_tp: float
-    c_tp: float
-    # CCII x port in each state (blocks run): a, Rx, L_x and the x-to-z gain
+    gm_lag: list
+    gm_n: float
+    gm_n_lag: list
+    y_ta: list
+    y_tp: list
+    # CCII in each state, blocks run: a, Rx, x to z, and the z output
     a: dict
-    f_a: dict
+    a_lag: dict
     rx: dict
-    l_x: dict
+    rx_lag: dict
     k_z: dict
-    f_xz: dict
-    # CCII z output conductance and capacitance (blocks run, Z driven)
-    g_zo: dict
-    c_zo: dict
-    # B amplifier at every code (blocks run): B, its pole, input and output admittances
+    k_z_lag: dict
+    y_zo: dict
+    # B amplifier at every code, blocks run: B, its input and its output
     b: list
-    f_b: list
-    g_bin: list
-    c_bin: list
-    g_bo: list
-    c_bo: list
-    # Buffer (blocks run): follower gain, natural frequency, Q, input admittance
-    buf_gain: float
-    buf_fn: float
-    buf_q: float
-    g_bi: float
-    c_bi: float
+    b_lag: list
+    y_bin: list
+    y_bo: list
+    # Buffer, blocks run: the follower's response as run, and its input
+    buf_f: list
+    buf_re: list
+    buf_im: list
+    y_bi: list
     # The 20 pF capacitor at the corner (blocks run) and the estimated wire loads
     c: float
     c_wx: float
@@ -150,16 +152,16 @@ def nodes(p, f, code, state, sources=None):
     src = {"v_in": 1.0, "i_nt": 0.0, "v_nx": 0.0, "i_nz": 0.0, "i_nb": 0.0}
     src.update(sources or {})
 
-    gm = pole(f, p.gm, p.f_ta)
-    a = pole(f, p.a[state], p.f_a[state])
-    z_x = port_impedance(f, p.rx[state], p.l_x[state])
-    k_z = pole(f, p.k_z[state], p.f_xz[state])
-    b = pole(f, p.b[code], p.f_b[code])
-    y_bin = admittance(f, p.g_bin[code], p.c_bin[code])
-    share = y_bin / (y_bin + admittance(f, p.g_zo[state], p.c_zo[state]) + s * p.c_wz)
-    y_x = admittance(f, p.g_ta, p.c_ta) + admittance(f, p.g_bi, p.c_bi) + s * p.c_wx
-    y_o = s * (p.c + p.c_wo) + admittance(f, p.g_tp, p.c_tp) \
-        + admittance(f, p.g_bo[code], p.c_bo[code])
+    gm = p.gm * lag(f, *p.gm_lag)
+    gm_n = p.gm_n * lag(f, *p.gm_n_lag)
+    a = p.a[state] * lag(f, *p.a_lag[state])
+    z_x = p.rx[state] * lag(f, *p.rx_lag[state])
+    k_z = p.k_z[state] * lag(f, *p.k_z_lag[state])
+    b = p.b[code] * lag(f, *p.b_lag[code])
+    y_bin = admittance(f, p.y_bin[code])
+    share = y_bin / (y_bin + admittance(f, p.y_zo[state]) + s * p.c_wz)
+    y_x = admittance(f, p.y_ta) + admittance(f, p.y_bi) + s * p.c_wx
+    y_o = s * (p.c + p.c_wo) + admittance(f, p.y_tp) + admittance(f, p.y_bo[code])
 
     v_x = np.empty(len(f), dtype=complex)
     v_o = np.empty(len(f), dtype=complex)
@@ -173,7 +175,7 @@ def nodes(p, f, code, state, sources=None):
         ], dtype=complex)
         rhs = np.array([
             -a[k] * src["v_in"] - src["v_nx"],
-            gm[k] * src["v_in"] - src["i_nt"],
+            gm_n[k] * src["v_in"] - src["i_nt"],
             -b[k] * share[k] * src["i_nz"] - src["i_nb"],
         ], dtype=complex)
         v_x[k], v_o[k], i_x[k] = np.linalg.solve(m, rhs)
@@ -181,7 +183,12 @@ def nodes(p, f, code, state, sources=None):
 
 
 def buffer(p, f):
-    return second_order(f, p.buf_gain, p.buf_fn, p.buf_q)
+    """A(f) of the buffer's block run, interpolated on log f."""
+    f = np.asarray(f, dtype=float)
+    grid = np.log(np.asarray(p.buf_f))
+    if np.any(f < p.buf_f[0] * 0.999) or np.any(f > p.buf_f[-1] * 1.001):
+        raise ValueError("frequency outside the buffer's block run")
+    return np.interp(np.log(f), grid, p.buf_re) + 1j * np.interp(np.log(f), grid, p.buf_im)
 
 
 def k_of_s(p, f, code, state):
@@ -248,8 +255,7 @@ OP_NODES = ["vin", "x", "o", "z", "ita", "irx", "isetb", "ibuf", "pdo", "pdbo",
 def preamble(title, header, netlist, root, macro=False):
     lines = [title, f".include {header}", f".include {netlist}"]
     if macro:
-        lines += [f".include {root}/spice/seatune_vdcc.spice",
-                  f".include {root}/spice/seatune.spice"]
+        lines.append(f".include {root}/spice/seatune.spice")
     return "\n".join(lines) + "\n"
 
 
@@ -292,6 +298,13 @@ def macro_deck(header, netlist, root):
             + "\n".join(loop) + "\n.endc\n.end\n")
 
 
+def bias(name, node, dc, wire):
+    """A bias port held at its DC level through a choke, so that at AC it is
+    as free as behind the bias bank's cascodes, with its wire's capacitance."""
+    return "\n".join([source(name, f"{node}_dc", dc), f"l{name[1:]} {node}_dc {node} 1",
+                       f"c{name[1:]} {node} 0 {wire:.6g}"])
+
+
 def source(name, node, dc, ac=0):
     """A held port: a voltage source at its DC level, with an AC magnitude."""
     level = dc if isinstance(dc, str) else f"{dc:.9g}"
@@ -310,18 +323,25 @@ def blocks_deck(header, netlist, root, op, loads):
 
     # TA: INP on O, INN on VIN, ZC on X
     lines += [source("vta_inp", "ta_inp", ap["o"]), source("vta_inn", "ta_inn", ap["vin"]),
-              source("vta_zc", "ta_zc", ap["x"]), source("vta_ita", "ta_ita", ap["ita"]),
+              source("vta_zc", "ta_zc", ap["x"]), bias("vta_ita", "ta_ita", ap["ita"], loads["ita"]),
               "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb seatune_ta"]
     forward += ["vta_inp"]
     reverse += ["vta_zc"]
     outputs += ["i(vta_zc)", "i(vta_inp)"]
+
+    # A second TA driven at INN, whose path to ZC runs through other mirrors
+    lines += [source("vtn_inp", "tn_inp", ap["o"]), source("vtn_inn", "tn_inn", ap["vin"]),
+              source("vtn_zc", "tn_zc", ap["x"]), bias("vtn_ita", "tn_ita", ap["ita"], loads["ita"]),
+              "xtn vdd 0 tn_inp tn_inn tn_zc tn_ita pd pdb seatune_ta"]
+    forward += ["vtn_inn"]
+    outputs += ["i(vtn_zc)"]
 
     # CCII in each state: Y on VIN, X on X, Z on Z
     for state, o in (("ap", ap), ("lp", lp)):
         lines += [source(f"v{state}_y", f"{state}_y", o["vin"]),
                   source(f"v{state}_x", f"{state}_x", o["x"]),
                   source(f"v{state}_z", f"{state}_z", o["z"]),
-                  source(f"v{state}_irx", f"{state}_irx", o["irx"]),
+                  bias(f"v{state}_irx", f"{state}_irx", o["irx"], loads["irx"]),
                   f"x{state} vdd 0 {state}_y {state}_x {state}_z {state}_irx pd pdb seatune_ccii"]
         forward += [f"v{state}_y"]
         reverse += [f"v{state}_x"]
@@ -333,7 +353,7 @@ def blocks_deck(header, netlist, root, op, loads):
         o = op[f"ap{code}"]
         n = f"b{code}"
         lines += [source(f"v{n}_in", f"{n}_in", o["z"]), source(f"v{n}_out", f"{n}_out", o["o"]),
-                  source(f"v{n}_set", f"{n}_set", o["isetb"]),
+                  bias(f"v{n}_set", f"{n}_set", o["isetb"], loads["isetb"]),
                   source(f"v{n}_c0", f"{n}_c0", o["bo0"]), source(f"v{n}_c1", f"{n}_c1", o["bo1"]),
                   source(f"v{n}_c2", f"{n}_c2", o["bo2"]),
                   f"x{n} vdd 0 {n}_in {n}_out {n}_set {n}_c0 {n}_c1 {n}_c2 pd pdb seatune_camp"]
@@ -342,9 +362,10 @@ def blocks_deck(header, netlist, root, op, loads):
         outputs += [f"i(v{n}_in)", f"i(v{n}_out)"]
 
     # Buffer: a follower on X into its load
-    lines += [source("vbf_inp", "bf_inp", ap["x"]), source("vbf_ib", "bf_ib", ap["ibuf"]),
+    lines += [source("vbf_inp", "bf_inp", ap["x"]),
+              bias("vbf_ib", "bf_ib", ap["ibuf"], loads["ibuf"]),
               "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
-              f"cbf_load bf_out 0 {loads['vout']:.6g}"]
+              f"cbf_load bf_out 0 {C_LOAD + loads['vout']:.6g}"]
     forward += ["vbf_inp"]
     outputs += ["v(bf_out)", "i(vbf_inp)"]
 
@@ -370,7 +391,7 @@ def blocks_deck(header, netlist, root, op, loads):
             + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"), outputs
 
 
-def noise_deck(header, netlist, root, op):
+def noise_deck(header, netlist, root, op, loads):
     """Each block's noise at code 2 in all-pass, each output on its own run:
     the TA's ZC current, the CCII's open x voltage and z current, the B
     amplifier's OUT current with the bias bank that feeds it, and the buffer's
@@ -403,7 +424,7 @@ def noise_deck(header, netlist, root, op):
     # Buffer
     lines += [source("vbf_inp", "bf_inp", ap["x"], 1), source("vbf_ib", "bf_ib", ap["ibuf"]),
               "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
-              "cbf_load bf_out 0 2.03p"]
+              f"cbf_load bf_out 0 {C_LOAD + loads['vout']:.6g}"]
     runs = [("nt", "v(nta)", "vta_inp"), ("nx", "v(cc_x)", "vcc_y"), ("nz", "v(ncz)", "vcc_y"),
             ("nb", "v(nbo)", "vbout"), ("buf", "v(bf_out)", "vbf_inp")]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
@@ -445,8 +466,9 @@ def ngspice(folder, name, deck, outputs=()):
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text(errors="replace")
+    # A singular matrix that gmin stepping then resolves is only a warning.
     errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|no such vector|failed|singular|timestep too small",
+              if re.search(r"\berror\b|no such vector|failed|aborted|timestep too small",
                            line, re.IGNORECASE)]
     if status != 0 or errors:
         raise RunError(f"{name}: ngspice exit {status}; " + "; ".join(errors[:3]))
@@ -534,39 +556,39 @@ def at(f, values, frequency):
     return values[int(np.argmin(np.abs(np.log(f / frequency))))]
 
 
-def fit_pole(f, h, span=F_FIT):
-    """h0 and f_p of h0 / (1 + j f/f_p): h0 at F_LOW, 1/f_p by least squares
-    of Im(h0/h - 1) = f/f_p over span."""
+def fit_lag(f, h, span=F_FIT):
+    """h0 at F_LOW, and [f_p, f_n, f_z] of lag() by linear least squares of
+    h (1 + s a1 + s^2 a2) = h0 (1 + s tz) over span. Where the band shows no
+    second pole (a2 of either sign within the fit's noise), one pole and the
+    zero are fitted instead."""
     h0 = at(f, h, F_LOW).real
     m = band(f, span)
-    y = np.imag(h0 / h[m] - 1)
-    inverse = np.sum(f[m] * y) / np.sum(f[m] ** 2)
-    return h0, (1 / inverse if inverse > 0 else math.inf)
+    s = 2j * math.pi * f[m]
+    rhs = h0 - h[m]
+
+    def solve(columns):
+        rows = np.column_stack(columns)
+        return np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
+                               np.concatenate([rhs.real, rhs.imag]), rcond=None)[0]
+
+    a1, a2, tz = solve([h[m] * s, h[m] * s * s, -h0 * s])
+    if not a2 > 0:
+        (a1, tz), a2 = solve([h[m] * s, -h0 * s]), 0.0
+    if not a1 > 1 / (2 * math.pi * 1e12):
+        raise RunError("a block's transfer shows no lag to fit")
+    f_n = 1 / (2 * math.pi * math.sqrt(a2)) if a2 > 0 else math.inf
+    f_z = 1 / (2 * math.pi * tz) if tz != 0 else math.inf
+    return h0, [1 / (2 * math.pi * a1), f_n, f_z]
 
 
 def fit_admittance(f, y, span=F_FIT):
-    """g and c of g + j w c: g at F_LOW, c by least squares over span."""
+    """[g, c, d] of admittance(): g at F_LOW, c and d by least squares over span."""
     w = 2 * math.pi * f
     m = band(f, span)
-    return at(f, y, F_LOW).real, float(np.sum(w[m] * y[m].imag) / np.sum(w[m] ** 2))
-
-
-def fit_inductance(f, z, span=F_FIT):
-    """Rx and L_x of Rx + j w L_x: Rx at F_LOW, L_x by least squares over span."""
-    w = 2 * math.pi * f
-    m = band(f, span)
-    return at(f, z, F_LOW).real, float(np.sum(w[m] * z[m].imag) / np.sum(w[m] ** 2))
-
-
-def fit_second_order(f, h, span=(1e6, 1e8)):
-    """gain, f_n and Q of gain / (1 + j x/Q - x^2), x = f/f_n."""
-    gain = at(f, h, F_LOW).real
-    m = band(f, span)
-    q = gain / h[m]
-    inv_fn2 = -np.sum(f[m] ** 2 * (q.real - 1)) / np.sum(f[m] ** 4)
-    inv_qfn = np.sum(f[m] * q.imag) / np.sum(f[m] ** 2)
-    f_n = 1 / math.sqrt(inv_fn2) if inv_fn2 > 0 else math.inf
-    return gain, f_n, (1 / (inv_qfn * f_n) if inv_qfn > 0 else math.inf)
+    g = at(f, y, F_LOW).real
+    c = float(np.sum(w[m] * y[m].imag) / np.sum(w[m] ** 2))
+    d = float(-np.sum(w[m] ** 2 * (y[m].real - g)) / np.sum(w[m] ** 4))
+    return [g, c, d]
 
 
 def block_vectors(folder, outputs):
@@ -599,38 +621,39 @@ def section_from_runs(folder, outputs, loads, corner, temp):
     fwd, rev, zrun = r["forward"], r["reverse"], r["z"]
     values = {"corner": corner, "temp": temp}
 
-    # TA: ZC current per volt at INP (forward), ZC admittance (reverse)
-    values["gm"], values["f_ta"] = fit_pole(f, fwd["i(vta_zc)"])
-    values["g_ta"], values["c_ta"] = fit_admittance(f, -rev["i(vta_zc)"])
-    values["g_tp"], values["c_tp"] = fit_admittance(f, -fwd["i(vta_inp)"])
+    # TA: ZC current per volt at INP and at INN (forward), ZC admittance (reverse)
+    values["gm"], values["gm_lag"] = fit_lag(f, fwd["i(vta_zc)"])
+    values["gm_n"], values["gm_n_lag"] = fit_lag(f, -fwd["i(vtn_zc)"])
+    values["y_ta"] = fit_admittance(f, -rev["i(vta_zc)"])
+    values["y_tp"] = fit_admittance(f, -fwd["i(vta_inp)"])
 
     # CCII: Z_x = V_X / i_x with Y held (reverse); a = i_x Z_x per volt at Y
     # with X held (forward); k_z = z current per x current (reverse)
-    for key in ("a", "f_a", "rx", "l_x", "k_z", "f_xz", "g_zo", "c_zo"):
+    for key in ("a", "a_lag", "rx", "rx_lag", "k_z", "k_z_lag", "y_zo"):
         values[key] = {}
     for state, tag in zip(STATES, ("ap", "lp")):
         i_x = -rev[f"i(v{tag}_x)"]
         z_x = 1 / i_x
-        values["rx"][state], values["l_x"][state] = fit_inductance(f, z_x)
-        values["a"][state], values["f_a"][state] = fit_pole(f, fwd[f"i(v{tag}_x)"] * z_x)
-        values["k_z"][state], values["f_xz"][state] = fit_pole(f, rev[f"i(v{tag}_z)"] / i_x)
-        values["g_zo"][state], values["c_zo"][state] = fit_admittance(f, -zrun[f"i(v{tag}_z)"])
+        values["rx"][state], values["rx_lag"][state] = fit_lag(f, z_x)
+        values["a"][state], values["a_lag"][state] = fit_lag(f, fwd[f"i(v{tag}_x)"] * z_x)
+        values["k_z"][state], values["k_z_lag"][state] = fit_lag(f, rev[f"i(v{tag}_z)"] / i_x)
+        values["y_zo"][state] = fit_admittance(f, -zrun[f"i(v{tag}_z)"])
 
     # B amplifier: OUT current per IN current (forward), both admittances
-    for key in ("b", "f_b", "g_bin", "c_bin", "g_bo", "c_bo"):
+    for key in ("b", "b_lag", "y_bin", "y_bo"):
         values[key] = []
     for code in CODES:
         i_in, i_out = -fwd[f"i(vb{code}_in)"], -fwd[f"i(vb{code}_out)"]
-        b, f_b = fit_pole(f, i_out / i_in)
-        g_bin, c_bin = fit_admittance(f, i_in)
-        g_bo, c_bo = fit_admittance(f, -rev[f"i(vb{code}_out)"])
-        for key, value in zip(("b", "f_b", "g_bin", "c_bin", "g_bo", "c_bo"),
-                              (b, f_b, g_bin, c_bin, g_bo, c_bo)):
-            values[key].append(value)
+        b, b_lag = fit_lag(f, i_out / i_in)
+        values["b"].append(b)
+        values["b_lag"].append(b_lag)
+        values["y_bin"].append(fit_admittance(f, i_in))
+        values["y_bo"].append(fit_admittance(f, -rev[f"i(vb{code}_out)"]))
 
     # Buffer and capacitor
-    values["buf_gain"], values["buf_fn"], values["buf_q"] = fit_second_order(f, fwd["v(bf_out)"])
-    values["g_bi"], values["c_bi"] = fit_admittance(f, -fwd["i(vbf_inp)"])
+    values["buf_f"] = list(f)
+    values["buf_re"], values["buf_im"] = list(fwd["v(bf_out)"].real), list(fwd["v(bf_out)"].imag)
+    values["y_bi"] = fit_admittance(f, -fwd["i(vbf_inp)"])
     values["c"] = fit_admittance(f, -fwd["i(vcp)"])[1]
     values["c_wx"], values["c_wz"], values["c_wo"] = loads["x"], loads["z"], loads["o"]
 
@@ -663,18 +686,22 @@ def run_corner(folder, header, netlist, root, corner, temp):
     loads = wire_loads(root)
     deck, outputs = blocks_deck(header, netlist, root, op, loads)
     ngspice(folder, "blocks", deck, [f"blocks_{run}.txt" for run in ("forward", "reverse", "z")])
-    ngspice(folder, "noise", noise_deck(header, netlist, root, op),
+    ngspice(folder, "noise", noise_deck(header, netlist, root, op, loads),
             [f"noise_{name}.txt" for name in ("nt", "nx", "nz", "nb", "buf")])
     return section_from_runs(folder, outputs, loads, corner, temp)
 
 
 def figures(p, folder):
     """The model's figures and its -90 degree error against the macro's AC."""
-    out = [("gm_ms", p.gm * 1e3), ("f_ta_mhz", p.f_ta / 1e6), ("c_pf", p.c * 1e12)]
+    out = [("gm_ms", p.gm * 1e3), ("f_ta_mhz", lag_hz(*p.gm_lag) / 1e6),
+           ("gm_n_ms", p.gm_n * 1e3), ("f_tn_mhz", lag_hz(*p.gm_n_lag) / 1e6),
+           ("c_pf", p.c * 1e12),
+           ("rout_ta_mohm", 1e-6 / p.y_ta[0]), ("rout_b_code7_mohm", 1e-6 / p.y_bo[7][0]),
+           ("f_b_code2_mhz", lag_hz(*p.b_lag[2]) / 1e6)]
     for state, tag in zip(STATES, ("ap", "lp")):
         out += [(f"a_{tag}", p.a[state]), (f"rx_{tag}_kohm", p.rx[state] / 1e3),
                 (f"gmrx_{tag}", p.gm_rx(state)), (f"kz_{tag}", p.k_z[state]),
-                (f"f_xz_{tag}_mhz", p.f_xz[state] / 1e6)]
+                (f"f_xz_{tag}_mhz", lag_hz(*p.k_z_lag[state]) / 1e6)]
     errors = []
     for code in CODES:
         f, h_x, _ = macro_response(folder, f"macro_code{code}")
@@ -691,7 +718,10 @@ def figures(p, folder):
     f, _, h_out = macro_response(folder, "macro_code2")
     m = band(f, (1e5, 20e6))
     mag = 20 * np.log10(np.abs(vout(p, f[m], 2, "allpass")))
-    out += [("mag_max_db", float(mag.max())), ("mag_min_db", float(mag.min()))]
+    run = 20 * np.log10(np.abs(h_out[m]))
+    out += [("mag_max_db", float(mag.max())), ("mag_min_db", float(mag.min())),
+            ("mag_max_transistors_db", float(run.max())),
+            ("mag_min_transistors_db", float(run.min()))]
     f, _, h_lp = macro_response(folder, "macro_lp2")
     lp = 20 * math.log10(abs(vout(p, np.array([F_LOW]), 2, "lowpass")[0]))
     out += [("lp_gain_db", lp),
@@ -725,12 +755,158 @@ def command_bench(args):
     return figures(p, folder)
 
 
+# ==============================================================================
+# The sweep over temperature
+# ==============================================================================
+
+# Every 10 C over the range, and its top end
+SWEEP_TEMPS = list(range(-40, 101, 10)) + [105]
+# Each process takes its supply and resistor and capacitor corners from the
+# sign-off corner named here.
+SWEEP_PROCESSES = {"tt": "tt", "ss": "ss_hot", "ff": "ff_hot"}
+# The rows' limits on the poles, for the record's misses
+POLE_CODE0_MAX_MHZ = 2.0
+POLE_CODE7_MIN_MHZ = 8.0
+
+
+def at_temperature(header, temp):
+    """The corner's header with its .temp line replaced."""
+    lines = Path(header).read_text().splitlines()
+    changed = [f".temp {temp}" if line.startswith(".temp ") else line for line in lines]
+    if changed == lines and not any(line.startswith(".temp ") for line in lines):
+        raise RunError(f"{header}: no .temp line")
+    return "\n".join(changed) + "\n"
+
+
+def sweep_point(job):
+    process, template, temp, folder, root = job
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(at_temperature(template / "header.spice", temp))
+    try:
+        p = run_corner(folder, header, template / "cells.spice", root, process, temp)
+        save(p, folder / "model.json")
+        return process, temp, dict(figures(p, folder)), None
+    except (RunError, OSError, ValueError) as error:
+        return process, temp, None, str(error)
+
+
+def sweep_record(points, command, templates):
+    """The record of the sweep: every point, its misses and its failures."""
+    lines = [f"# {command}", "", "seatune: model sweep over temperature", "",
+             "1. Conditions", "",
+             "The block runs and the whole macro's .op and AC were made at every 10 C from "
+             "-40 to 100 C and at 105 C, at each process with the supply and the resistor "
+             "and capacitor corners of the sign-off corner named below. The conveyor core "
+             "(seatune_ta, seatune_ccii, seatune_camp) ran from its extracted layout and "
+             "the other cells from their schematics. Each pole is the -90 degree frequency "
+             "at X in all-pass mode, from the model and from the macro's AC at the same "
+             "point, and the noise is the model's .noise estimate, integrated from 100 kHz "
+             "to 10 MHz at code 2.", ""]
+    lines.append("| process | sign-off corner | VDD V |")
+    lines.append("|---|---|---|")
+    for process, corner in SWEEP_PROCESSES.items():
+        vdd = re.search(r"\.param vdd=(\S+)", (templates / corner / "header.spice").read_text())
+        lines.append(f"| {process} | {corner} | {vdd.group(1) if vdd else '?'} |")
+
+    done = [point for point in points if point[2] is not None]
+    failed = [point for point in points if point[2] is None]
+    lines += ["", "2. Poles from the model", "",
+              "The model's -90 degree frequency in MHz at each code is listed below, with "
+              "the largest difference from the transistors over the eight codes.", ""]
+    header = ["process", "temp C"] + [f"code {code}" for code in CODES] + ["worst error %"]
+    lines.append("| " + " | ".join(header) + " |")
+    lines.append("|" + "---|" * len(header))
+    for process, temp, values, _ in done:
+        cells = [process, f"{temp}"] + [f"{values[f'f90_code{code}_mhz']:.3f}" for code in CODES]
+        cells.append(f"{values['f90_err_pct']:.2f}")
+        lines.append("| " + " | ".join(cells) + " |")
+
+    lines += ["", "3. Block parameters and noise", "",
+              "The model's parameters at each point are listed below (B at code 7, noise "
+              "in uVrms).", ""]
+    header = ["process", "temp C", "gm mS", "a AP", "gm Rx AP", "a LP", "gm Rx LP", "B code 7",
+              "noise"]
+    lines.append("| " + " | ".join(header) + " |")
+    lines.append("|" + "---|" * len(header))
+    for process, temp, values, _ in done:
+        cells = [process, f"{temp}", f"{values['gm_ms']:.4f}", f"{values['a_ap']:.4f}",
+                 f"{values['gmrx_ap']:.3f}", f"{values['a_lp']:.4f}", f"{values['gmrx_lp']:.3f}",
+                 f"{values['b_code7']:.4f}", f"{values['in_uvrms']:.1f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+
+    misses = []
+    for process, temp, values, _ in done:
+        for source in ("model", "transistors"):
+            suffix = "" if source == "model" else "_transistors"
+            low = values[f"f90_code0{suffix}_mhz"]
+            high = values[f"f90_code7{suffix}_mhz"]
+            if low > POLE_CODE0_MAX_MHZ:
+                misses.append(f"{process} {temp} C, {source}: code-0 pole {low:.3f} MHz "
+                              f"above {POLE_CODE0_MAX_MHZ} MHz")
+            if high < POLE_CODE7_MIN_MHZ:
+                misses.append(f"{process} {temp} C, {source}: code-7 pole {high:.3f} MHz "
+                              f"below {POLE_CODE7_MIN_MHZ} MHz")
+        if values["f90_err_pct"] > 5.0:
+            misses.append(f"{process} {temp} C: model error {values['f90_err_pct']:.2f}% "
+                          "over 5%")
+    worst = max(done, key=lambda point: point[2]["f90_err_pct"]) if done else None
+    lines += ["", "4. Summary", ""]
+    if worst:
+        lines.append(f"The largest difference between the model and the transistors is "
+                     f"{worst[2]['f90_err_pct']:.2f}% ({worst[0]}, {worst[1]} C).")
+    lines.append("Points that miss a pole row's limit or the model's 5% are listed below."
+                 if misses else "No point misses a pole row's limit or the model's 5%.")
+    lines += [f"- {miss}" for miss in misses]
+    if failed:
+        lines += ["", "These points failed, and their figures are missing:"]
+        lines += [f"- {process} {temp} C: {error}" for process, temp, _, error in failed]
+    return "\n".join(lines) + "\n", bool(failed)
+
+
+def command_sweep(args):
+    from multiprocessing import Pool
+    templates = Path(args.templates)
+    jobs = []
+    for process, corner in SWEEP_PROCESSES.items():
+        template = templates / corner
+        for name in ("header.spice", "cells.spice"):
+            if not (template / name).is_file():
+                raise RunError(f"{template / name} is missing (run the model bench there)")
+        for temp in SWEEP_TEMPS:
+            jobs.append((process, template, temp, Path(args.out) / f"{process}_{temp}",
+                         Path.cwd()))
+    with Pool(args.jobs) as pool:
+        points = pool.map(sweep_point, jobs, chunksize=1)
+    text, failed = sweep_record(points, args.command, templates)
+    Path(args.record).write_text(text)
+    rows = [(process, temp, values) for process, temp, values, _ in points if values]
+    with open(Path(args.out) / "sweep.csv", "w") as csv:
+        csv.write("process,temp," + ",".join(
+            f"f90_code{code}_mhz,f90_code{code}_transistors_mhz" for code in CODES) + "\n")
+        for process, temp, values in rows:
+            csv.write(f"{process},{temp}," + ",".join(
+                f"{values[f'f90_code{code}_mhz']:.6g},"
+                f"{values[f'f90_code{code}_transistors_mhz']:.6g}" for code in CODES) + "\n")
+    if failed:
+        raise RunError("some sweep points failed; see the record")
+    return [("points", len(rows)), ("f90_err_pct", max(v["f90_err_pct"] for _, _, v in rows))]
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m seatune.model", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("bench", help="block runs, macro AC and the model at "
                                 "the corner in SIGNOFF_* (the model bench)")
     bench.set_defaults(run=command_bench)
+    sweep = commands.add_parser("sweep", help="the model and the macro over temperature")
+    sweep.add_argument("templates", help="folder of model bench runs, one per sign-off corner")
+    sweep.add_argument("--out", required=True, help="folder for the runs")
+    sweep.add_argument("--record", required=True)
+    sweep.add_argument("--command", required=True, help="the command, for the record")
+    sweep.add_argument("-j", "--jobs", type=int, default=2)
+    sweep.set_defaults(run=command_sweep)
     return top
 
 
