@@ -58,13 +58,29 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl layout/core.tcl build/netlists/$$(
 	    || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
-# The drawn core side by side, for the datasheet
-FIGURES    := doc/figures/core_layout.png
+# The datasheet's plots: the drawn core, and the all-pass, low-pass and
+# wake-up curves from model and wake bench runs at tt. The pole plot comes
+# from make model-sweep.
+FIGURES    := doc/figures/core_layout.png doc/figures/allpass.png \
+              doc/figures/lowpass.png doc/figures/wake.png
+FIGURE_RUNS := build/figures
 
 figures: $(FIGURES)
 
 doc/figures/core_layout.png: tools/layout_png.py $(LAYOUTS)
 	$(PYTHON_EXE) tools/layout_png.py $@ $(LAYOUTS)
+
+$(FIGURE_RUNS)/model.log $(FIGURE_RUNS)/wake.log: $(FIGURE_RUNS)/%.log: netlists layout
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $* --corner tt --out $(FIGURE_RUNS)/$* > $@ 2>&1 || { tail -5 $@; exit 1; }
+
+doc/figures/allpass.png doc/figures/lowpass.png: doc/figures/%.png: $(FIGURE_RUNS)/model.log tools/datasheet_plots.py
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet_plots.py $* $(FIGURE_RUNS)/model $@
+
+doc/figures/wake.png: $(FIGURE_RUNS)/wake.log tools/datasheet_plots.py
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet_plots.py wake $(FIGURE_RUNS)/wake $@
 
 # ---- simulation ---------------------------------------------------------------
 
@@ -138,19 +154,22 @@ model-sweep: setup netlists layout
 	$(PYTHON) -m seatune.model sweep $(MODEL_SWEEP)/corners/spec/model --out $(MODEL_SWEEP)/points \
 	    --record doc/records/model_sweep.txt -j 4 \
 	    --command "make model-sweep: seatune.model sweep after the model bench at $(FIVE_CORNERS)"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/datasheet_plots.py poles $(MODEL_SWEEP) doc/figures/pole_temperature.png
 	@echo "distortion from the model at the five corners"
 	@for corner in $(subst $(comma), ,$(FIVE_CORNERS)); do echo $$corner; done | \
-	xargs -P 3 -I{} sh -c 'mkdir -p $(MODEL_SWEEP)/thd/{} && \
+	xargs -P 3 -I{} sh -c 'mkdir -p $(MODEL_SWEEP)/thd/{} && rm -f $(MODEL_SWEEP)/thd/{}.txt && \
 	    $(PYTHON) -m seatune.distortion $(MODEL_SWEEP)/thd/{} \
 	        --header $(MODEL_SWEEP)/corners/spec/model/{}/header.spice \
 	        --netlist $(MODEL_SWEEP)/corners/spec/model/{}/cells.spice \
 	        --macro-log $(MODEL_SWEEP)/corners/spec/model/{}/macro.log \
-	        --out $(MODEL_SWEEP)/thd/{}.txt > $(MODEL_SWEEP)/thd/{}.log 2>&1 || \
-	    { echo "distortion at {} failed"; tail -3 $(MODEL_SWEEP)/thd/{}.log; exit 255; }'
+	        --out $(MODEL_SWEEP)/thd/{}.txt > $(MODEL_SWEEP)/thd/{}.log 2>&1 || true'
 	@{ echo "# make model-sweep: seatune.distortion on the model bench's runs at $(FIVE_CORNERS)"; echo; \
 	  for corner in $(subst $(comma), ,$(FIVE_CORNERS)); do echo "## $$corner"; echo; \
-	      cat $(MODEL_SWEEP)/thd/$$corner.txt; echo; done; } > doc/records/model_thd.txt
+	      if [ -f $(MODEL_SWEEP)/thd/$$corner.txt ]; then cat $(MODEL_SWEEP)/thd/$$corner.txt; \
+	      else echo "failed: $$(tail -1 $(MODEL_SWEEP)/thd/$$corner.log)"; fi; echo; done; } \
+	  > doc/records/model_thd.txt
+	@! grep -q '^failed:' doc/records/model_thd.txt || { echo "some distortion runs failed; see doc/records/model_thd.txt"; exit 1; }
 
 # The y-to-x gain of the x stage in both states at the five corners, from the
 # tl bench; design note 20 gives the cause of the low-pass figure.

@@ -345,3 +345,39 @@ mirrors share one row above the loop. The lag fell to 7.2 degrees (phase of the
 x-to-O transfer in a copy of the tl deck that
 ``signoff sim signoff/seatune.toml tl --corner tt`` wrote, extracted core).
 
+
+23. Model of the section
+========================
+
+The first model took each block transfer as one pole fitted to its phase over
+1 to 30 MHz and the x port as Rx with an inductance. At tt it placed the
+-90 degree points within 0.7% of the transistors but read the all-pass
+magnitude at VOUT 0.2 dB low at 20 MHz (0.185 dB against 0.388 dB). A mirror
+pole with the feed-forward of its gate capacitance keeps more magnitude than
+one pole of the same phase, and the B amplifier peaks (1.029 at 30 MHz with
+8 degrees of lag), which no single pole can give. The model built from the
+block runs' complex responses as they stand matched the macro within 0.02 dB,
+so the topology was right and the forms were not. Each transfer is now two
+poles and a zero, Z_x takes the same form, and each admittance carries the
+real part that a capacitance seen through a lagging gain gives (the buffer's
+input reads -0.8 uS at 30 MHz). The buffer's response is used as run, because
+a fitted second-order form failed at ss_cold on its Miller zero. The blocks'
+bias ports are held through 1 H chokes with their wire capacitance, since a
+bias line held by a source carries no AC that the bias bank's cascodes would
+let through. At tt the model then reads 0.372 dB against 0.388 dB and the
+largest -90 degree error is 0.28% (scratch run of the model bench's decks,
+extracted core).
+
+The first block runs loaded the buffer with the wire estimate of VOUT alone,
+30 fF in place of 2 pF and 30 fF, and the buffer's fit failed at ss_cold,
+which showed the slip. The bench's 2 pF is now added to the estimate.
+
+24. Planted circuit faults
+==========================
+
+The crossed b1 steering pair was first aimed at ap_pole_code0. Iset_B still
+sources (1 + code)·Iu into O while the units sink a different multiple, so O
+runs 0.2 to 1.2 V off VIN at code 2, the code-2 -90 degree measure of the ap
+bench finds nothing at four corners, and the row is left without a value
+rather than with a measured miss. The fault is aimed at b_code7 instead,
+which the tl bench reads near 2.0 against its bound of 2.640.

@@ -14,7 +14,7 @@ one review of the first cut. Each works a concrete case through the design
 (headroom, range, stability and start-up at the worst corner, bench
 definitions and run time) and shows the fault. The reviews of the plan gave
 DR-1 to DR-18 and the mismatch case R-19, and the review of the first cut gave
-R-20 to R-26.
+R-20 to R-26. R-27 and R-28 come from the model bench's figures over the codes.
 The table keeps each finding with its fix and the bench, row or run that
 covers it. In the status column, "now" means that the covering bench or run
 exists and its rows are met, "partly" that part of the fix or its cover is
@@ -90,10 +90,12 @@ The findings, with their severity, fix and coverage, are listed below.
      - Short mirrors in the B amplifier and the CCII's z path (x-to-z lag of
        1.8 degrees at 4 MHz at tt), shorter wiring of the drawn core (design
        note 22). The x-stage current sets gm·Rx at 1.83 to 1.86, below 2a, to
-       flatten the lift (design notes 11 and 16). The model with these poles
-       is not built yet.
-     - ap at every corner; model_f90 (later)
-     - partly
+       flatten the lift (design notes 11 and 16). The model carries each
+       in-loop lag as two poles and a zero from its block run (design
+       note 23) and places the -90 degree points within 0.32% of the
+       transistors at every corner and code.
+     - ap at every corner; model_f90 (model bench)
+     - now
    * - DR-7
      - A gm·Rx sigma of 2.3 to 3.9% on a response already at +1.2 dB fails the
        30-sample magnitude rows.
@@ -172,14 +174,18 @@ The findings, with their severity, fix and coverage, are listed below.
      - The x stage runs in strong inversion at 12.3 (ss_cold) to 21.0 uA
        (ff_hot) a side in all-pass mode, 15.5 uA at tt (operating points of
        scratch copies of the tl deck, schematic).
-     - thd at every corner
+     - thd at every corner; the model's THD over codes and amplitudes
+       (``make model-sweep``, doc/records/model_thd.txt)
      - now
    * - DR-16
      - An uncascoded z-copy output of 80 kOhm costs 0.41 dB.
      - medium
      - Cascoded TA output, 17 MOhm at 100 kHz and 1.1 MOhm at 10 MHz at tt
-       (AC run of a scratch copy of the tl deck, schematic).
-     - ap rows
+       (AC run of a scratch copy of the tl deck, schematic). With the TA's
+       INP and INN held at the macro's levels its block run reads 7.9 MOhm
+       (ss_hot) to 8.7 MOhm (ss_cold) on the extracted core, and the model
+       counts it at X.
+     - ap rows; model bench (model.rout_ta_mohm)
      - now
    * - DR-17
      - One 20 pF MIM device breaks the kit's area limit.
@@ -271,3 +277,27 @@ The findings, with their severity, fix and coverage, are listed below.
        cell; the drawn core has no wide line.
      - rows *_lub_margin and *_wide_lines in the analog configurations
      - now
+   * - R-27
+     - THD grows as the code falls, because the pole nears the 1 MHz tone and
+       the x terminal carries more current. At code 0 a 100 mVpp tone gives
+       -40.8 dBc at tt, within 1 dB of the THD row's limit, which is held at
+       code 2 only.
+     - medium
+     - No change to the circuit. The datasheet gives THD over codes and
+       amplitudes from the model, with the transistors' figures at code 0 and
+       at 400 mVpp.
+     - the model's distortion (``make model-sweep``,
+       doc/records/model_thd.txt); thd at code 2
+     - partly
+   * - R-28
+     - The in-loop lags of 104 to 129 MHz (TA and x-to-z path) lift the
+       all-pass magnitude above the pole by more as the pole rises. At codes
+       5 to 7 the magnitude at VOUT reaches +1.30 to +3.06 dB below 20 MHz at
+       every corner, and code 4 reaches +1.87 dB at ff_hot. The magnitude
+       rows hold code 2 only.
+     - medium
+     - No change to the circuit. The datasheet lists the magnitude at every
+       code and corner.
+     - the model bench's macro AC at every code (``make model-sweep``);
+       ap_mag_hi and ap_mag_lo at code 2
+     - partly

@@ -780,7 +780,7 @@ def at_temperature(header, temp):
 
 def sweep_point(job):
     process, template, temp, folder, root = job
-    folder = Path(folder)
+    folder, template = Path(folder).resolve(), Path(template).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(at_temperature(template / "header.spice", temp))

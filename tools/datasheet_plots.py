@@ -29,6 +29,15 @@ def run_folder(out, bench, corner):
     return folder
 
 
+def bode_axes(top, bottom):
+    top.set_ylabel("|VOUT/VIN| (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axis in (top, bottom):
+        axis.grid(True, which="both", alpha=0.3)
+        axis.set_xlim(1e5, 1e8)
+
+
 def finish(figure, path, note):
     figure.text(0.01, 0.005, note, fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -45,18 +54,14 @@ def allpass(args):
         f, _, h = model.macro_response(folder, f"macro_code{code}")
         top.semilogx(f, 20 * np.log10(np.abs(h)), label=f"code {code}")
         bottom.semilogx(f, np.degrees(np.unwrap(np.angle(h))))
-    top.set_ylabel("|VOUT/VIN| (dB)")
-    top.set_ylim(-3, 1)
+    bode_axes(top, bottom)
+    top.set_ylim(-2, 3)
     top.axhspan(-1.5, 1.5, color="0.92", zorder=0)
+    top.axvline(20e6, color="0.5", lw=0.8)
     top.legend(fontsize=7, ncol=4)
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylim(-200, 5)
-    for axis in (top, bottom):
-        axis.grid(True, which="both", alpha=0.3)
-        axis.set_xlim(1e5, 1e8)
-    finish(figure, args.png, "All-pass mode, every code, tt, extracted core "
-           "(model bench's macro AC, signoff sim model --corner tt)")
+    finish(figure, args.png, "All-pass mode, every code, tt, extracted core (model bench's "
+           "macro AC, signoff sim model --corner tt). Grey: the rows' band and limits.")
 
 
 # ---- low-pass response -------------------------------------------------------------
@@ -72,14 +77,9 @@ def lowpass(args):
     bottom.semilogx(f, np.degrees(np.unwrap(np.angle(h))))
     bottom.semilogx(f, np.degrees(np.unwrap(np.angle(model.vout(section, f, 2, "lowpass")))),
                     "--")
-    top.set_ylabel("|VOUT/VIN| (dB)")
+    bode_axes(top, bottom)
     top.set_ylim(-30, 2)
     top.legend(fontsize=8)
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
-    for axis in (top, bottom):
-        axis.grid(True, which="both", alpha=0.3)
-        axis.set_xlim(1e5, 1e8)
     finish(figure, args.png, "Low-pass mode, code 2, tt (model bench's macro AC and the model, "
            "signoff sim model --corner tt)")
 
@@ -105,13 +105,13 @@ def poles(args):
         t = [temp for temp, _ in points]
         for code, style in ((0, "-"), (2, "--"), (7, ":")):
             f90 = [float(row[f"f90_code{code}_mhz"]) for _, row in points]
-            right.plot(t, f90, style, color=colour,
-                       label=f"{process} code {code}" if code == 0 else None)
+            right.plot(t, f90, style, color=colour, label=process if code == 0 else None)
     for corner in CORNERS:
         colour = PROCESS_COLOURS[corner[:2]]
+        style = "o-" if corner.endswith("hot") or corner == "tt" else "s--"
         right.plot([temps[corner]] * 3, [corners[corner][code] / 1e6 for code in (0, 2, 7)], "o",
                    color=colour, markerfacecolor="none")
-        left.plot(list(model.CODES), [value / 1e6 for value in corners[corner]], "o-",
+        left.plot(list(model.CODES), [value / 1e6 for value in corners[corner]], style,
                   color=colour, markerfacecolor="none", label=corner, alpha=0.8)
     for axis in (left, right):
         axis.axhline(2.0, color="0.5", lw=0.8)
@@ -123,7 +123,8 @@ def poles(args):
     left.set_title("transistors at the sign-off corners", fontsize=9)
     right.set_xlabel("temperature (C)")
     right.legend(fontsize=7, loc="upper right")
-    right.set_title("model sweep (lines: codes 0, 2, 7), transistors (circles)", fontsize=9)
+    right.set_title("model: code 0 solid, 2 dashed, 7 dotted; transistors: circles",
+                    fontsize=9)
     finish(figure, args.png, "All-pass -90 degree frequency at X; make model-sweep, extracted "
            "core. Grey lines: the rows' 2 MHz and 8 MHz limits.")
 

@@ -104,8 +104,11 @@ The macro's pins are listed below. The digital pins swing to VDD.
 
 In power-down every gate is clamped off and VOUT is high impedance. The capacitor node O and the
 section output X are held at VIN. The wake bench still starts O at VSS and at VDD. Section 3 states
-what operation from 3.3 to 3.6 V means against the kit's rating. The macro has no clocked logic:
-the code bits, LP and PD drive transistor-level inverters and steering switches in the bias bank.
+what operation from 3.3 to 3.6 V means against the kit's rating.
+
+The macro has no clocked logic. The code bits, LP and PD drive transistor-level inverters and
+steering switches in the bias bank, which every bench simulates. There is therefore no
+SystemVerilog, no Icarus reset test, no OpenROAD flow and no logic fault in this macro.
 
 ## 3. Results
 
@@ -113,8 +116,10 @@ The table below holds the figures of the last sign-off run, `signoff run signoff
 as `.ci/run` made it on a clean clone of commit 9e95dc8 with an empty HOME (exit 0, 22 min 4 s on
 8 cores). Every bench ran the conveyor core (seatune_ta, seatune_ccii, seatune_camp) from its
 extracted layout, with capacitance only, and the other blocks from their schematics with estimated
-wire loads. No figure comes from the model yet. Each figure is the worst over the corners that its
-row covers, the corner is named, and the margin is the distance to the limit there.
+wire loads. Only model_f90 reads the model, against the transistors. Each figure is the worst over
+the corners that its row covers, the corner is named, and the margin is the distance to the limit
+there. The datasheet (doc/datasheet.rst) gives the same rows with the model's parameters,
+distortion and noise, and the plots.
 
 | row | figure | limit | worst | where | margin | status |
 |-----|--------|-------|-------|-------|--------|--------|
@@ -145,7 +150,7 @@ row covers, the corner is named, and the margin is the distance to the limit the
 | job_lp_corners | as job_lp_typ at every corner | -55 to -34 deg | -52.9 deg | ss_hot | 2.1 deg | met |
 | dc_level_ap | VOUT - VIN at DC, all-pass (own row) | within ±20 mV | -68.1 mV | ff_hot | -48.1 mV | pending |
 | dc_level_lp | VOUT - VIN at DC, low-pass (own row) | within ±20 mV | -90.3 mV | ff_hot | -70.3 mV | pending |
-| model_f90 | model against transistors, -90 degree frequency | at most 5% | not measured | | | pending |
+| model_f90 | model against transistors, -90 degree frequency, worst of eight codes | at most 5% | 0.32% | ff_hot | 4.68% | met |
 | thd_stretch | THD, stretch | at most -50 dBc | -53.83 dBc | ss_hot | 3.8 dB | met |
 | noise_stretch | input noise, 100 kHz to 10 MHz, .noise estimate | at most 200 uVrms | 136.0 uVrms | ss_hot | 64 uVrms | met |
 
@@ -153,9 +158,16 @@ The verdict of that run is SIGNOFF OPEN, and each drawn cell's own configuration
 (signoff/seatune_ta.toml, seatune_ccii.toml, seatune_camp.toml) ends in SIGNOFF PASS in the same
 run: zero DRC errors, an LVS match, and its block row on the extracted netlist at tt, ss_hot and
 ff_cold (TA gm 0.489 to 0.670 mS, CCII y-to-x gain 0.978 to 0.982, B at code 7 2.662 to 2.667).
-The planted layout fault (every guard ring tied to its rail) is caught by LVS of seatune_ccii.
+The planted layout fault (every guard ring tied to its rail) is caught by LVS of seatune_ccii. The
+two planted circuit faults of signoff/seatune.toml are caught by their rows: the x stage's NMOS
+bodies returned to VSS drop a to about 0.82 and fail lp_gain (and move the model's a, Rx and
+gm·Rx), and the crossed b1 steering pair of the B amplifier fails b_code7.
 The own layout-rule rows read an LU.b margin of 18.1 um or more and no line wide enough for the
 wide-line spacing rules in any drawn cell.
+
+The magnitude rows hold code 2, as the specification asks. At codes 5 to 7 the in-loop lags lift
+the magnitude at VOUT to +1.30 to +3.06 dB below 20 MHz at every corner (datasheet section 6,
+R-28), and at code 0 a 100 mVpp tone at 1 MHz gives -40.8 dBc at tt (R-27).
 
 Four rows are met by a thin margin. The code-0 pole over the mismatch samples at ff_cold and the
 code-7 pole at ss_hot leave 1.0% and 2.1%, because the five corners and 30 samples fill the window
@@ -229,6 +241,11 @@ The runs too long for CI write their records in doc/records/, misses included:
 | `make code-step` | code and mode steps under a 4 MHz tone |
 | `make x-gain` | the x stage's y-to-x gain in both states |
 | `make mismatch` | 30 mismatch samples of the poles at tt and ss_hot |
+| `make model-sweep` | the model and the macro at every 10 C at tt, ss and ff, every code, and the model's distortion at the five corners (model_sweep.txt, model_thd.txt, the pole plot) |
+
+The datasheet's other plots come from model and wake bench runs at tt:
+
+    make figures
 
 ## 5. Files
 
@@ -240,11 +257,11 @@ The project is laid out as follows.
 | spice/ | seatune_vdcc (TA, CCII and B amplifier) and seatune (the macro), written by hand |
 | layout/ | the Magic scripts of the drawn core: core.tcl and one a cell |
 | benches/ | ngspice testbenches: the macro's, one block bench per drawn cell, and the recorded runs' |
-| seatune/ | measurement and record code that the benches' post commands and the make targets run |
-| tests/ | pytest tests, with their inputs in tests/cases/ and the planted layout fault in tests/faults/ |
-| tools/ | the layout rule script, the layout picture script and the records' configuration |
+| seatune/ | the model of the section (model.py, and distortion.py for its large-signal part), and the measurement and record code that the benches' post commands and the make targets run |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tools/ | the layout rule script, the layout picture and datasheet plot scripts, and the records' configuration |
 | signoff/ | sign-off configurations (the macro's and one a drawn cell), the specification's limits and the pending list |
-| doc/ | design review record, design notes, records and figures |
+| doc/ | datasheet, design review record, design notes, records and figures |
 
 The schematics of seatune_bias and seatune_ref are typed out by cells/bias_schematic.py and
 cells/ref_schematic.py (`make schematics`) through the sheet writer cells/sheet.py, and every symbol
