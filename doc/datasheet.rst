@@ -687,12 +687,16 @@ model, doc/records/model_thd.txt for every corner).
 
 At 1 MHz the model reads 1.4 to 3.9 dB lower than the transistors at tt:
 -59.1 dBc at code 2 and 100 mVpp, -40.8 dBc at code 0 and 100 mVpp, and
--46.7 dBc at code 2 and 400 mVpp (scratch copies of the thd bench's deck at
-tt, extracted). Distortion is highest at code 0, where the pole sits near the
+-46.7 dBc at code 2 and 400 mVpp (copies of the thd bench's deck at tt,
+extracted). Distortion is highest at code 0, where the pole sits near the
 1 MHz tone and the x terminal carries the most current. The THD row is held at
-code 2, and at code 0 a 100 mVpp tone comes within 1 dB of -40 dBc at tt. At
-code 0 and 400 mVpp the z current exceeds the B amplifier's input bias and the
-section clips (model only, not run on transistors).
+code 2. At code 0 a 100 mVpp tone gives -40.8 dBc at tt and -37.9 dBc at
+ss_hot on the transistors (copy of the thd bench's deck at code 0, extracted),
+so the section is not suited to -40 dBc at the lowest code. At code 0 and
+400 mVpp the z current exceeds the B amplifier's input bias and the section
+clips (model only, not run on transistors). The distortion runs did not
+converge at ss_cold, where the sweep of the current forced into X failed at
+-210 uA, and the record says so.
 
 7.5 Noise
 ---------

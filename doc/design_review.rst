@@ -280,8 +280,9 @@ The findings, with their severity, fix and coverage, are listed below.
    * - R-27
      - THD grows as the code falls, because the pole nears the 1 MHz tone and
        the x terminal carries more current. At code 0 a 100 mVpp tone gives
-       -40.8 dBc at tt, within 1 dB of the THD row's limit, which is held at
-       code 2 only.
+       -40.8 dBc at tt and -37.9 dBc at ss_hot, past the -40 dBc that the THD
+       row holds at code 2 only (copies of the thd bench's deck at code 0,
+       extracted).
      - medium
      - No change to the circuit. The datasheet gives THD over codes and
        amplitudes from the model, with the transistors' figures at code 0 and

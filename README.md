@@ -167,7 +167,8 @@ wide-line spacing rules in any drawn cell.
 
 The magnitude rows hold code 2, as the specification asks. At codes 5 to 7 the in-loop lags lift
 the magnitude at VOUT to +1.30 to +3.06 dB below 20 MHz at every corner (datasheet section 6,
-R-28), and at code 0 a 100 mVpp tone at 1 MHz gives -40.8 dBc at tt (R-27).
+R-28), and at code 0 a 100 mVpp tone at 1 MHz gives -40.8 dBc at tt and -37.9 dBc at ss_hot
+(R-27). Both lie outside what the rows hold.
 
 Four rows are met by a thin margin. The code-0 pole over the mismatch samples at ff_cold and the
 code-7 pole at ss_hot leave 1.0% and 2.1%, because the five corners and 30 samples fill the window
