@@ -307,6 +307,44 @@ the two move apart with temperature (about -0.4 mV/K) and process. A fixed
 shift cannot bring a spread of 80 mV inside ±20 mV. The rows dc_level_ap and
 dc_level_lp stand in signoff/pending.
 
+Three attempts were made on scratch copies of the schematic and run with
+``signoff sim signoff/seatune.toml ap lp tl buf --corner C --schematic
+--samples 0`` at the five corners. The baseline of those runs reads -68.0 to
++14.0 mV in all-pass and -90.2 to +5.8 mV in low-pass mode, and the buffer's
+own offset is under 0.2 mV, so the whole offset is the x stage's.
+
+The first attempt re-sized the loop. A screening sweep of 18 size sets (op of
+the CCII alone, ideal bias) showed that every change that flattens the
+temperature slope of VSG(M1) - VGS(M3) also moves the offset positive, and the
+slope would reach zero only at about +125 mV. The best set, M1 and M4 at
+19.2/1 um and M2 and M3 at 8.4/2 um, read -26.3 to +37.4 mV in all-pass and
+-56.2 to +11.3 mV in low-pass mode. The larger loop devices slowed the x stage
+and ap_mag_hi rose to 1.691 dB at ff_hot, so the attempt missed both rows and
+broke another.
+
+The second attempt placed a replica of M1 and M2, biased by copies of the x
+stage's own mirrors in both states, in the buffer's feedback path, so that
+VOUT settles at X less the same VSG - VGS. With the replica's drains at the
+x stage's VDS and 2 pF across it to keep the buffer's phase margin (70.3 deg
+at ff_hot), VOUT - VIN read -0.2 to +1.2 mV in all-pass and -2.6 to +2.2 mV
+in low-pass mode, and the poles, a, gm·Rx and the low-pass gain held. The
+replica's gain of about 0.98 inside the buffer's loop lifts the whole
+all-pass response by about 0.19 dB (ap_mag_hi 0.757 dB against 0.567 dB on
+the same schematic runs), and 8 mismatch samples at ff_hot spread the DC level
+from -15.2 to +10.0 mV. The extracted 30-sample row ap_mag_hi_mc_corners has
+0.16 dB of margin, so the attempt was not taken. A replica with bootstrapped
+drains and a gain nearer unity is the next step.
+
+The third attempt was sized on paper only. An integrator that senses VIN -
+VOUT and steers about ±24 uA through 2.5 kOhm between VOUT and the buffer's
+inverting input would cover the spread, but a crossover of 1 kHz needs 5 pF
+with 0.26 uS of transconductance, or 20 pF with 1 uS, and the DC level would
+settle about 0.2 ms after wake-up. It was not built.
+
+The best figures therefore remain those of the design as drawn, +13.8 to
+-68.1 mV in all-pass and +5.6 to -90.3 mV in low-pass mode on the extracted
+core.
+
 20. y-to-x gain in the low-pass state
 =====================================
 

@@ -231,8 +231,11 @@ The findings, with their severity, fix and coverage, are listed below.
      - VOUT sat 25 to 96 mV from VIN at DC, and the README said 20 mV.
      - medium
      - The ap and lp benches print VOUT - VIN at DC. The x stage's VGS
-       difference moves with temperature, and no fix that a fixed shift can
-       make brings it inside ±20 mV (design note 19).
+       difference moves with temperature, and no fixed shift brings it inside
+       ±20 mV. Of three recorded attempts (design note 19) a replica level
+       shift in the buffer met the level on the schematic but lifted the
+       all-pass magnitude by 0.19 dB, more than the mismatch row's margin, and
+       was not taken.
      - own rows dc_level_ap, dc_level_lp, in signoff/pending
      - partly
    * - R-22
