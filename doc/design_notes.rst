@@ -413,9 +413,15 @@ which showed the slip. The bench's 2 pF is now added to the estimate.
 24. Planted circuit faults
 ==========================
 
-The crossed b1 steering pair was first aimed at ap_pole_code0. Iset_B still
-sources (1 + code)·Iu into O while the units sink a different multiple, so O
-runs 0.2 to 1.2 V off VIN at code 2, the code-2 -90 degree measure of the ap
-bench finds nothing at four corners, and the row is left without a value
-rather than with a measured miss. The fault is aimed at b_code7 instead,
-which the tl bench reads near 2.0 against its bound of 2.640.
+The crossed b1 steering pair of the B amplifier was the first second fault.
+Iset_B still sources (1 + code)·Iu into O while the units sink a different
+multiple, so O runs 0.2 to 1.2 V off VIN at code 2, and the code-2 -90 degree
+measure of the ap bench finds nothing at four corners. Aimed at ap_pole_code0,
+the row was left without a value rather than with a measured miss. Aimed at
+b_code7, the tl bench caught it with 1.99 against 2.640, but the tl runs made
+the fault check 293 s long and the sign-off 32.5 minutes. The second fault now
+crosses B1 and B2 at the bias bank's instance in the macro's SPICE. The bank
+then steers Iset_B and the unit groups from the same wrong bits, O stays
+balanced, and code 2 runs as code 4: the ap bench reads 1.87 dB at ff_hot
+against ap_mag_hi's 1.5 dB (``signoff sim signoff/seatune.toml ap --corner
+ff_hot --samples 0`` on a patched copy).

@@ -161,7 +161,8 @@ ff_cold (TA gm 0.489 to 0.670 mS, CCII y-to-x gain 0.978 to 0.982, B at code 7 2
 The planted layout fault (every guard ring tied to its rail) is caught by LVS of seatune_ccii. The
 two planted circuit faults of signoff/seatune.toml are caught by their rows: the x stage's NMOS
 bodies returned to VSS drop a to about 0.82 and fail lp_gain (and move the model's a, Rx and
-gm·Rx), and the crossed b1 steering pair of the B amplifier fails b_code7.
+gm·Rx), and B1 and B2 crossed at the bias bank's instance run code 2 as code 4 and fail
+ap_mag_hi at ff_hot.
 The own layout-rule rows read an LU.b margin of 18.1 um or more and no line wide enough for the
 wide-line spacing rules in any drawn cell.
 
