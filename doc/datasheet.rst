@@ -707,7 +707,8 @@ B amplifier's OUT current with the bias bank that feeds it, and the buffer's
 output), each taken as uncorrelated with the others, through the section's
 equations, plus the 1 kOhm source. Integrated from 100 kHz to 10 MHz at code 2
 it gives the figures below (model bench, .noise estimate), against the
-noise bench's whole-macro .noise of the sign-off run.
+noise bench's whole-macro .noise of the sign-off run, which covers tt, ss_hot
+and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -730,7 +731,7 @@ noise bench's whole-macro .noise of the sign-off run.
      - 136.0
      - not run
      - not run
-     - see README
+     - 119.9
 
 8. Power-down and wake-up
 =========================

@@ -2,9 +2,9 @@
 .. design_notes.rst  Design failures met while building, with cause and fix
 .. ============================================================================
 
-===================
+====================
 seatune design notes
-===================
+====================
 
 Each note gives a failure met while the first cut was built, its cause and the
 fix taken. Figures come from schematic runs at tt (3.3 V, 27 C) unless a corner

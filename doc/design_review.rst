@@ -278,7 +278,7 @@ The findings, with their severity, fix and coverage, are listed below.
      - low
      - The project's own script measures both rules as margins on every drawn
        cell; the drawn core has no wide line.
-     - rows *_lub_margin and *_wide_lines in the analog configurations
+     - rows ``*_lub_margin`` and ``*_wide_lines`` in the analog configurations
      - now
    * - R-27
      - THD grows as the code falls, because the pole nears the 1 MHz tone and
