@@ -13,19 +13,19 @@
 #   node O         Y_O V_O = -i_b,  Y_O = s C + s C_wo + Y_tp + Y_bo
 #   buffer         V_OUT = A(f) (V_X + v_nb)
 #
-# Each of gm, a, k_z and B carries the in-loop poles and zero that its block
-# run shows,
-# Z_x is Rx with the x port's inductive rise, every admittance Y is a
-# conductance and a capacitance from its block run, and the buffer's A(f) is
-# its block run's response as it stands. With
-# V_IN = 1 and no noise this gives K(s) = V_X / V_IN, which for a = 1, ideal
-# blocks and gm Rx = 2 is the all-pass (B gm - s C (gm Rx - 1)) / (B gm + s C).
+# Each of gm, gm_n, a, Z_x, k_z and B carries the two poles and the zero that
+# its block run shows, every admittance Y is a conductance, a capacitance and
+# the real part of a capacitance seen through a lagging gain, and the buffer's
+# A(f) is its block run's response as it stands. With V_IN = 1 and no noise
+# this gives K(s) = V_X / V_IN, which for a = 1, ideal blocks and gm Rx = 2 is
+# the all-pass (B gm - s C (gm Rx - 1)) / (B gm + s C).
 #
 # The blocks are simulated one at a time at the operating point that the whole
 # macro gives their ports at the corner (read from the macro's .op), so each is
 # biased by the servo and the bias bank as it is in the section.
 
 import argparse
+import json
 import math
 import os
 import re
@@ -37,7 +37,9 @@ from pathlib import Path
 import numpy as np
 
 from seatune import response
+from seatune.measure import FIGURE_LINE
 from seatune.netlist import spice_number
+from seatune.record import table, wrapped
 
 BOLTZMANN = 1.380649e-23
 CODES = range(8)
@@ -211,12 +213,13 @@ def input_noise(p, code=2, r_source=1e3):
     over the specification's band, each block's source taken as uncorrelated
     with the others, and the 1 kOhm source resistor's own noise included."""
     f = np.asarray(p.noise_f)
-    h = vout(p, f, code, "allpass")
+    a_buf = buffer(p, f)
+    h = k_of_s(p, f, code, "allpass") * a_buf
     out = np.zeros(len(f))
     for name, density in (("i_nt", p.s_nt), ("v_nx", p.s_nx),
                           ("i_nz", p.s_nz), ("i_nb", p.s_nb)):
         v_x = nodes(p, f, code, "allpass", {"v_in": 0.0, name: 1.0})[0]
-        out += np.abs(v_x * buffer(p, f)) ** 2 * np.asarray(density)
+        out += np.abs(v_x * a_buf) ** 2 * np.asarray(density)
     out += np.asarray(p.s_buf)
     kelvin = p.temp + 273.15
     density = out / np.abs(h) ** 2 + 4 * BOLTZMANN * kelvin * r_source
@@ -269,31 +272,31 @@ def op_prints(tag):
     return "\n".join(lines)
 
 
+def macro_response_lines(name):
+    """AC of the macro, V_X/V_IN and V_OUT/V_IN written to NAME.txt."""
+    return [f"ac {AC_SWEEP}",
+            "let hx_re = real(v(xdut.x)/v(vin))",
+            "let hx_im = imag(v(xdut.x)/v(vin))",
+            "let ho_re = real(v(vout)/v(vin))",
+            "let ho_im = imag(v(vout)/v(vin))",
+            f"wrdata {name}.txt hx_re hx_im ho_re ho_im",
+            "destroy all"]
+
+
 def macro_deck(header, netlist, root):
     """The whole macro: .op at every code in all-pass and at code 2 in low-pass,
     and the all-pass response at X and VOUT at every code."""
     loop = []
     for code in CODES:
-        loop += [f"alterparam code={code}", "reset", "op", op_prints(f"ap{code}"),
-                 f"ac {AC_SWEEP}",
-                 "let hx_re = real(v(xdut.x)/v(vin))",
-                 "let hx_im = imag(v(xdut.x)/v(vin))",
-                 "let ho_re = real(v(vout)/v(vin))",
-                 "let ho_im = imag(v(vout)/v(vin))",
-                 f"wrdata macro_code{code}.txt hx_re hx_im ho_re ho_im",
-                 "destroy all"]
-    loop += ["alterparam code=2", "alterparam lp=1", "reset", "op", op_prints("lp2"),
-             f"ac {AC_SWEEP}",
-             "let hx_re = real(v(xdut.x)/v(vin))",
-             "let hx_im = imag(v(xdut.x)/v(vin))",
-             "let ho_re = real(v(vout)/v(vin))",
-             "let ho_im = imag(v(vout)/v(vin))",
-             "wrdata macro_lp2.txt hx_re hx_im ho_re ho_im"]
+        loop += [f"alterparam code={code}", "reset", "op", op_prints(f"ap{code}")]
+        loop += macro_response_lines(f"macro_code{code}")
+    loop += ["alterparam code=2", "alterparam lp=1", "reset", "op", op_prints("lp2")]
+    loop += macro_response_lines("macro_lp2")
     return (preamble("seatune model: whole macro, op and AC at every code", header,
                      netlist, root, macro=True)
             + ".param code=2 lp=0\n.param vin_dc={vdd/2}\n" + PINS
             + "xdut   vdd 0 vin vout iref b0 b1 b2 lpin pd  seatune\n"
-            + "cload  vout   0     2p\n"
+            + f"cload  vout   0     {C_LOAD:g}\n"
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(loop) + "\n.endc\n.end\n")
 
@@ -385,7 +388,7 @@ def blocks_deck(header, netlist, root, op, loads):
         body += [f"wrdata blocks_{name}.txt {' '.join(names)}", "destroy all"]
         return body
 
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     control += run("forward", forward) + run("reverse", reverse) + run("z", zrun)
     return (preamble("seatune model: block runs", header, netlist, root)
             + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"), outputs
@@ -427,7 +430,7 @@ def noise_deck(header, netlist, root, op, loads):
               f"cbf_load bf_out 0 {C_LOAD + loads['vout']:.6g}"]
     runs = [("nt", "v(nta)", "vta_inp"), ("nx", "v(cc_x)", "vcc_y"), ("nz", "v(ncz)", "vcc_y"),
             ("nb", "v(nbo)", "vbout"), ("buf", "v(bf_out)", "vbf_inp")]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for k, (name, output, src) in enumerate(runs):
         control += [f"noise {output} {src} dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
                     f"setplot noise{2 * k + 1}",
@@ -482,8 +485,8 @@ def printed(text, prefix):
     """'name = value' lines whose name starts with prefix."""
     values = {}
     for line in text.splitlines():
-        match = re.match(rf"\s*({prefix}\w*)\s*=\s*(\S+)\s*$", line)
-        if match:
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1).startswith(prefix):
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
@@ -731,12 +734,10 @@ def figures(p, folder):
 
 
 def save(p, path):
-    import json
     Path(path).write_text(json.dumps(asdict(p), indent=1, default=float) + "\n")
 
 
 def load(path):
-    import json
     return Section(**json.loads(Path(path).read_text()))
 
 
@@ -794,6 +795,20 @@ def sweep_point(job):
 
 def sweep_record(points, command, templates):
     """The record of the sweep: every point, its misses and its failures."""
+    conditions = [[process, corner, re.search(r"\.param vdd=(\S+)",
+                                              (templates / corner / "header.spice").read_text())]
+                  for process, corner in SWEEP_PROCESSES.items()]
+    conditions = [[process, corner, vdd.group(1) if vdd else "?"]
+                  for process, corner, vdd in conditions]
+    done = [point for point in points if point[2] is not None]
+    failed = [point for point in points if point[2] is None]
+
+    poles = [[process, temp] + [f"{values[f'f90_code{code}_mhz']:.3f}" for code in CODES]
+             + [f"{values['f90_err_pct']:.2f}"] for process, temp, values, _ in done]
+    blocks = [[process, temp, f"{values['gm_ms']:.4f}", f"{values['a_ap']:.4f}",
+               f"{values['gmrx_ap']:.3f}", f"{values['a_lp']:.4f}", f"{values['gmrx_lp']:.3f}",
+               f"{values['b_code7']:.4f}", f"{values['in_uvrms']:.1f}"]
+              for process, temp, values, _ in done]
     lines = [f"# {command}", "", "seatune: model sweep over temperature", "",
              "1. Conditions", "",
              "The block runs and the whole macro's .op and AC were made at every 10 C from "
@@ -803,38 +818,18 @@ def sweep_record(points, command, templates):
              "the other cells from their schematics. Each pole is the -90 degree frequency "
              "at X in all-pass mode, from the model and from the macro's AC at the same "
              "point, and the noise is the model's .noise estimate, integrated from 100 kHz "
-             "to 10 MHz at code 2.", ""]
-    lines.append("| process | sign-off corner | VDD V |")
-    lines.append("|---|---|---|")
-    for process, corner in SWEEP_PROCESSES.items():
-        vdd = re.search(r"\.param vdd=(\S+)", (templates / corner / "header.spice").read_text())
-        lines.append(f"| {process} | {corner} | {vdd.group(1) if vdd else '?'} |")
-
-    done = [point for point in points if point[2] is not None]
-    failed = [point for point in points if point[2] is None]
-    lines += ["", "2. Poles from the model", "",
-              "The model's -90 degree frequency in MHz at each code is listed below, with "
-              "the largest difference from the transistors over the eight codes.", ""]
-    header = ["process", "temp C"] + [f"code {code}" for code in CODES] + ["worst error %"]
-    lines.append("| " + " | ".join(header) + " |")
-    lines.append("|" + "---|" * len(header))
-    for process, temp, values, _ in done:
-        cells = [process, f"{temp}"] + [f"{values[f'f90_code{code}_mhz']:.3f}" for code in CODES]
-        cells.append(f"{values['f90_err_pct']:.2f}")
-        lines.append("| " + " | ".join(cells) + " |")
-
-    lines += ["", "3. Block parameters and noise", "",
-              "The model's parameters at each point are listed below (B at code 7, noise "
-              "in uVrms).", ""]
-    header = ["process", "temp C", "gm mS", "a AP", "gm Rx AP", "a LP", "gm Rx LP", "B code 7",
-              "noise"]
-    lines.append("| " + " | ".join(header) + " |")
-    lines.append("|" + "---|" * len(header))
-    for process, temp, values, _ in done:
-        cells = [process, f"{temp}", f"{values['gm_ms']:.4f}", f"{values['a_ap']:.4f}",
-                 f"{values['gmrx_ap']:.3f}", f"{values['a_lp']:.4f}", f"{values['gmrx_lp']:.3f}",
-                 f"{values['b_code7']:.4f}", f"{values['in_uvrms']:.1f}"]
-        lines.append("| " + " | ".join(cells) + " |")
+             "to 10 MHz at code 2.", "",
+             table(["process", "sign-off corner", "VDD V"], conditions), "",
+             "2. Poles from the model", "",
+             "The model's -90 degree frequency in MHz at each code is listed below, with "
+             "the largest difference from the transistors over the eight codes.", "",
+             table(["process", "temp C"] + [f"code {code}" for code in CODES]
+                   + ["worst error %"], poles), "",
+             "3. Block parameters and noise", "",
+             "The model's parameters at each point are listed below (B at code 7, noise "
+             "in uVrms).", "",
+             table(["process", "temp C", "gm mS", "a AP", "gm Rx AP", "a LP", "gm Rx LP",
+                    "B code 7", "noise"], blocks)]
 
     misses = []
     for process, temp, values, _ in done:
@@ -862,7 +857,7 @@ def sweep_record(points, command, templates):
     if failed:
         lines += ["", "These points failed, and their figures are missing:"]
         lines += [f"- {process} {temp} C: {error}" for process, temp, _, error in failed]
-    return "\n".join(lines) + "\n", bool(failed)
+    return wrapped("\n".join(lines)), bool(failed)
 
 
 def command_sweep(args):
@@ -895,7 +890,7 @@ def command_sweep(args):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="python3 -m seatune.model", description=__doc__)
+    top = argparse.ArgumentParser(prog="python3 -m seatune.model")
     commands = top.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("bench", help="block runs, macro AC and the model at "
                                 "the corner in SIGNOFF_* (the model bench)")
