@@ -113,8 +113,8 @@ SystemVerilog, no Icarus reset test, no OpenROAD flow and no logic fault in this
 ## 3. Results
 
 The table below holds the figures of the last sign-off run, `signoff run signoff/seatune.toml`
-as `.ci/run` made it on a clean clone of commit c7d47f3 with an empty HOME (exit 0, 149 tests passed,
-25 min 40 s on 8 cores). Every bench ran the conveyor core (seatune_ta, seatune_ccii, seatune_camp) from its
+as `.ci/run` made it on a clean clone of commit 924beed with an empty HOME (exit 0, 149 tests passed,
+26 min 31 s on 8 cores). Every bench ran the conveyor core (seatune_ta, seatune_ccii, seatune_camp) from its
 extracted layout, with capacitance only, and the other blocks from their schematics with estimated
 wire loads. Only model_f90 reads the model, against the transistors. Each figure is the worst over
 the corners that its row covers, the corner is named, and the margin is the distance to the limit
