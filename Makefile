@@ -4,7 +4,14 @@
 
 SHELL      := /bin/bash
 .SECONDEXPANSION:
-PYTHON     ?= python3
+
+# The project's Python runs in a virtual environment under build/, since a
+# system Python may refuse pip installs. Its bin/ comes first on PATH, so the
+# benches' post commands (python3 -m seatune...) run there as well.
+HOST_PYTHON ?= python3
+VENV       := $(abspath build/venv)
+PYTHON     := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/seatune.toml
 CORNER     ?= tt
@@ -14,7 +21,7 @@ CELLS      := seatune_ta seatune_ccii seatune_camp seatune_cap \
               seatune_ref seatune_bias seatune_buf
 NETLISTS   := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all setup netlists layout figures schematics symbols sim typ mismatch test check signoff clean
+.PHONY: all setup netlists layout figures sim typ mismatch test check signoff clean
 
 BENCHES    := ap lp thd idd wake buf tl servo job noise
 
@@ -27,8 +34,12 @@ all: netlists layout
 
 # ---- set-up -----------------------------------------------------------------
 
-setup:
+setup: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	$(HOST_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
 
 # ---- netlists ---------------------------------------------------------------
 
@@ -70,7 +81,7 @@ figures: $(FIGURES)
 doc/figures/core_layout.png: tools/layout_png.py $(LAYOUTS)
 	$(PYTHON_EXE) tools/layout_png.py $@ $(LAYOUTS)
 
-$(FIGURE_RUNS)/model.log $(FIGURE_RUNS)/wake.log: $(FIGURE_RUNS)/%.log: netlists layout
+$(FIGURE_RUNS)/model.log $(FIGURE_RUNS)/wake.log: $(FIGURE_RUNS)/%.log: setup netlists layout
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) $* --corner tt --out $(FIGURE_RUNS)/$* > $@ 2>&1 || { tail -5 $@; exit 1; }
 
@@ -84,7 +95,7 @@ doc/figures/wake.png: $(FIGURE_RUNS)/wake.log tools/datasheet_plots.py
 
 # ---- simulation ---------------------------------------------------------------
 
-sim: netlists
+sim: setup netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every bench once at one corner; figures land in build/typ/BENCH.log.
@@ -204,7 +215,7 @@ test: setup
 # block's analog one. Each run's log lands in build/signoff-NAME.log.
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: setup netlists layout
 	@set -o pipefail; status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
@@ -218,13 +229,3 @@ check: test
 
 clean:
 	rm -rf build
-
-# ---- generated schematics and symbols ---------------------------------------------
-
-schematics:
-	$(PYTHON) cells/bias_schematic.py cells/seatune_bias.sch
-	$(PYTHON) cells/ref_schematic.py > cells/seatune_ref.sch
-
-
-symbols:
-	$(PYTHON) cells/make_symbol.py $(CELLS:%=cells/%.sch)

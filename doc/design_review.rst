@@ -267,8 +267,9 @@ The findings, with their severity, fix and coverage, are listed below.
      - The generators of the bias and servo schematics lay apart from their
        outputs.
      - low
-     - They sit in cells/ with the sheets they type out.
-     - ``make schematics``
+     - The generators were removed. The .sch and .sym files are the sources
+       and are edited in xschem.
+     - ``make netlists``
      - now
    * - R-26
      - The kit's DRC deck, run on small test layouts, passed two Metal2 lines

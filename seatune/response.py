@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-from pathlib import Path
 
 import numpy as np
 
@@ -42,10 +41,3 @@ def minus90_hz(frequencies, response):
     fraction = (-90.0 - phase[index - 1]) / (phase[index] - phase[index - 1])
     return float(math.exp(low + fraction * (high - low)))
 
-
-def netlist_path(name, folder):
-    """build/netlists/NAME.spice under folder, which must exist."""
-    path = Path(folder) / "build" / "netlists" / f"{name}.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"netlist {path} is missing (run make netlists)")
-    return path

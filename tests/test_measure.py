@@ -310,14 +310,6 @@ def test_relative_path_needs_run_folder(capsys, monkeypatch):
     assert status != 0
 
 
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        response.netlist_path("seatune_ccii", tmp_path)
-    (tmp_path / "build" / "netlists").mkdir(parents=True)
-    (tmp_path / "build" / "netlists" / "seatune_ccii.spice").write_text("* netlist\n")
-    assert response.netlist_path("seatune_ccii", tmp_path).is_file()
-
-
 def test_command_line_exit_status(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(CASES))
     command = [sys.executable, "-m", "seatune.measure", "worst", "run.log",

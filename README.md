@@ -255,7 +255,7 @@ The project is laid out as follows.
 
 | path | contents |
 |------|----------|
-| cells/ | xschem leaf cells and symbols, and the generators of the bias and servo schematics and of the symbols |
+| cells/ | xschem leaf cells and symbols |
 | spice/ | seatune_vdcc (TA, CCII and B amplifier) and seatune (the macro), written by hand |
 | layout/ | the Magic scripts of the drawn core: core.tcl and one a cell |
 | benches/ | ngspice testbenches: the macro's, one block bench per drawn cell, and the recorded runs' |
@@ -265,7 +265,4 @@ The project is laid out as follows.
 | signoff/ | sign-off configurations (the macro's and one a drawn cell), the specification's limits and the pending list |
 | doc/ | datasheet, design review record, design notes, records and figures |
 
-The schematics of seatune_bias and seatune_ref are typed out by cells/bias_schematic.py and
-cells/ref_schematic.py (`make schematics`) through the sheet writer cells/sheet.py, and every symbol
-by cells/make_symbol.py (`make symbols`). The other cells, both SPICE files and the layout scripts
-are written by hand.
+The xschem cells, both SPICE files and the layout scripts are written by hand.
