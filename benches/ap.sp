@@ -1,4 +1,4 @@
-* ap.sp  All-pass poles per code and magnitude at code 2
+* ap.sp  All-pass poles and magnitude at every code
 * ==============================================================================
 .include $ROOT/spice/seatune.spice
 
@@ -32,38 +32,54 @@ cload  vout   0     2p
 .control
 set num_threads=1
 
-* code 2: operating point and magnitude at VOUT
+* code 2: operating point
 op
 let o_minus_vin_mv = 1000*(v(xdut.o)-v(vin))
 print o_minus_vin_mv
 let vout_offset_mv = 1000*(v(vout)-v(vin))
 print vout_offset_mv
-ac dec 50 1e4 1e9
-let mag_db = db(v(vout)/v(vin))
-let phase_x = 180/pi*cph(v(xdut.x)/v(vin))
-meas ac mag_max_db max mag_db from=1e5 to=20e6
-meas ac mag_min_db min mag_db from=1e5 to=20e6
-meas ac pole_code2_hz when phase_x=-90
-let pole_code2_mhz = pole_code2_hz/1e6
-print mag_max_db mag_min_db pole_code2_mhz
 
-* code 0
-alterparam code=0
-reset
-ac dec 50 1e4 1e9
-let phase_x = 180/pi*cph(v(xdut.x)/v(vin))
-meas ac pole_code0_hz when phase_x=-90
-let pole_code0_mhz = pole_code0_hz/1e6
-print pole_code0_mhz
-
-* code 7
-alterparam code=7
-reset
-ac dec 50 1e4 1e9
-let phase_x = 180/pi*cph(v(xdut.x)/v(vin))
-meas ac pole_code7_hz when phase_x=-90
-let pole_code7_mhz = pole_code7_hz/1e6
-print pole_code7_mhz
+* every code: -90 degree point at X and magnitude at VOUT. The sweep ends on
+* 20 MHz, and the measure window reaches just past it to keep that point.
+set mag_hi_all = -1000
+set mag_lo_all = 1000
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code=$code
+  reset
+  ac dec 40 1e5 20e6
+  let mag_db = db(v(vout)/v(vin))
+  let phase_x = 180/pi*cph(v(xdut.x)/v(vin))
+  meas ac mag_hi max mag_db from=1e5 to=20.0001e6
+  meas ac mag_lo min mag_db from=1e5 to=20.0001e6
+  meas ac pole_hz when phase_x=-90
+  let pole_mhz = pole_hz/1e6
+  echo "pole_mhz_code$code = $&pole_mhz"
+  echo "mag_max_db_code$code = $&mag_hi"
+  echo "mag_min_db_code$code = $&mag_lo"
+  if $code = 0
+    let pole_code0_mhz = pole_mhz
+    print pole_code0_mhz
+  end
+  if $code = 2
+    let pole_code2_mhz = pole_mhz
+    let mag_max_db = mag_hi
+    let mag_min_db = mag_lo
+    print pole_code2_mhz mag_max_db mag_min_db
+  end
+  if $code = 7
+    let pole_code7_mhz = pole_mhz
+    print pole_code7_mhz
+  end
+  if mag_hi > $mag_hi_all
+    set mag_hi_all = $&mag_hi
+  end
+  if mag_lo < $mag_lo_all
+    set mag_lo_all = $&mag_lo
+  end
+  destroy all
+end
+echo "mag_codes_max_db = $mag_hi_all"
+echo "mag_codes_min_db = $mag_lo_all"
 .endc
 
 .end
