@@ -132,6 +132,8 @@ class Section:
     s_nz: list = field(default_factory=list)     # CCII z current, A^2/Hz
     s_nb: list = field(default_factory=list)     # B amplifier with its bias, A^2/Hz
     s_buf: list = field(default_factory=list)    # buffer output voltage, V^2/Hz
+    # The lead resistor in series with the capacitor (blocks run)
+    r_z: float = 0.0
 
     def gm_rx(self, state):
         return self.gm * self.rx[state]
@@ -163,7 +165,8 @@ def nodes(p, f, code, state, sources=None):
     y_bin = admittance(f, p.y_bin[code])
     share = y_bin / (y_bin + admittance(f, p.y_zo[state]) + s * p.c_wz)
     y_x = admittance(f, p.y_ta) + admittance(f, p.y_bi) + s * p.c_wx
-    y_o = s * (p.c + p.c_wo) + admittance(f, p.y_tp) + admittance(f, p.y_bo[code])
+    y_cap = s * p.c / (1 + s * p.r_z * p.c)
+    y_o = y_cap + s * p.c_wo + admittance(f, p.y_tp) + admittance(f, p.y_bo[code])
 
     v_x = np.empty(len(f), dtype=complex)
     v_o = np.empty(len(f), dtype=complex)
@@ -584,6 +587,16 @@ def fit_lag(f, h, span=F_FIT):
     return h0, [1 / (2 * math.pi * a1), f_n, f_z]
 
 
+def fit_series_rc(f, y, span=F_FIT):
+    """[r, c] of a resistor in series with a capacitor, 1/y = r + 1/(s c),
+    by least squares over span."""
+    w = 2 * math.pi * f[band(f, span)]
+    z = 1 / y[band(f, span)]
+    r = float(np.mean(z.real))
+    inverse_c = float(-np.sum(z.imag / w) / np.sum(1 / w ** 2))
+    return [r, 1 / inverse_c]
+
+
 def fit_admittance(f, y, span=F_FIT):
     """[g, c, d] of admittance(): g at F_LOW, c and d by least squares over span."""
     w = 2 * math.pi * f
@@ -657,7 +670,7 @@ def section_from_runs(folder, outputs, loads, corner, temp):
     values["buf_f"] = list(f)
     values["buf_re"], values["buf_im"] = list(fwd["v(bf_out)"].real), list(fwd["v(bf_out)"].imag)
     values["y_bi"] = fit_admittance(f, -fwd["i(vbf_inp)"])
-    values["c"] = fit_admittance(f, -fwd["i(vcp)"])[1]
+    values["r_z"], values["c"] = fit_series_rc(f, -fwd["i(vcp)"])
     values["c_wx"], values["c_wz"], values["c_wo"] = loads["x"], loads["z"], loads["o"]
 
     noise_f, s = noise_densities(folder)
@@ -698,7 +711,7 @@ def figures(p, folder):
     """The model's figures and its -90 degree error against the macro's AC."""
     out = [("gm_ms", p.gm * 1e3), ("f_ta_mhz", lag_hz(*p.gm_lag) / 1e6),
            ("gm_n_ms", p.gm_n * 1e3), ("f_tn_mhz", lag_hz(*p.gm_n_lag) / 1e6),
-           ("c_pf", p.c * 1e12),
+           ("c_pf", p.c * 1e12), ("r_z_ohm", p.r_z),
            ("rout_ta_mohm", 1e-6 / p.y_ta[0]), ("rout_b_code7_mohm", 1e-6 / p.y_bo[7][0]),
            ("f_b_code2_mhz", lag_hz(*p.b_lag[2]) / 1e6)]
     for state, tag in zip(STATES, ("ap", "lp")):

@@ -97,6 +97,28 @@ def test_in_loop_pole_raises_the_band_edge():
     assert 20 * math.log10(abs(k[0])) > 0.05
 
 
+def test_lead_resistor_cancels_an_in_loop_pole():
+    # A zero at the lag's own frequency restores the first-order response,
+    # and the same resistor at twice its value does not.
+    f_b = 60e6
+    lagging = [[f_b, math.inf, math.inf]] * len(model.CODES)
+    r_z = 1 / (2 * math.pi * f_b * C)
+    known = response.first_order(SWEEP, pole_hz(7), "allpass")
+    cancelled = model.k_of_s(ideal(b_lag=lagging, r_z=r_z), SWEEP, 7, "allpass")
+    assert np.allclose(cancelled, known, rtol=1e-9)
+    lifted = model.k_of_s(ideal(b_lag=lagging), SWEEP, 7, "allpass")
+    doubled = model.k_of_s(ideal(b_lag=lagging, r_z=2 * r_z), SWEEP, 7, "allpass")
+    for wrong in (lifted, doubled):
+        assert np.max(np.abs(20 * np.log10(np.abs(wrong)))) > 0.1
+
+
+def test_series_fit_recovers_the_lead_resistor():
+    f = np.logspace(5, 8, 151)
+    s = 2j * math.pi * f
+    y = s * C / (1 + s * 150.0 * C)
+    assert model.fit_series_rc(f, y) == pytest.approx([150.0, C], rel=1e-6)
+
+
 # ---- both modes in either order --------------------------------------------------
 
 @pytest.mark.parametrize("modes", [("allpass", "lowpass"), ("lowpass", "allpass")])
