@@ -88,13 +88,13 @@ C {lab_pin.sym} 1020 -250 0 1 {name=l48 lab=X}
 T {x pull-down, gm matched to M3} 1050 -260 0 0 0.2 0.2 {}
 
 T {x current conveyed to z, two mirrors a side} 1300 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -600 0 0 {name=MP3 l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -600 0 0 {name=MP3 l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -630 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1380 -600 0 0 {name=l50 lab=D3}
 C {lab_pin.sym} 1420 -570 0 1 {name=l51 lab=D3}
 C {lab_pin.sym} 1420 -600 0 1 {name=l52 lab=VDD}
-T {wide diode, low VSG keeps M3 saturated, short L for the z pole} 1450 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=MP3Z l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode out of weak inversion for a shorter z lag, VSG still leaves M3 saturated at 3.0 V} 1450 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=MP3Z l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -630 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1580 -600 0 0 {name=l54 lab=D3}
 C {lab_pin.sym} 1620 -570 0 1 {name=l55 lab=A3}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 3020 -600 0 1 {name=l112 lab=VDD}
 T {minimum rated lengths, gates swing rail to rail} 2400 -110 0 0 0.2 0.2 {}
 
 T {Follower drain loads, match VDS of M3 and M4} 400 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -800 0 0 {name=MP2D l=0.5u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -800 0 0 {name=MP2D l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -830 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 480 -800 0 0 {name=l114 lab=D2}
 C {lab_pin.sym} 520 -770 0 1 {name=l115 lab=D2}
