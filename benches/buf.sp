@@ -31,7 +31,7 @@ xbias  vdd 0 iref igm b0 b1 b2 lpin pd ita irx isetb z ibuf irefo
 xref   vdd 0 irefo igm tg tg pdo pdbo                seatune_ref
 xcore  vdd 0 vin x o z ita irx isetb bo0 bo1 bo2 pdo pdbo seatune_vdcc
 xcap   o 0                                           seatune_cap
-xbuf   vdd 0 x fb vout ibuf pdo pdbo                 seatune_buf
+xbuf   vdd 0 x fb vout ibuf pdo pdbo irx             seatune_buf
 cwfb   vout   0     30f
 cload  vout   0     2p
 

@@ -37,7 +37,7 @@ xta    vdd 0 tap vin x ita pdo pdbo                  seatune_ta
 xccii  vdd 0 vin x z irx pdo pdbo                    seatune_ccii
 xcamp  vdd 0 z o isetb bo0 bo1 bo2 pdo pdbo          seatune_camp
 xcap   o 0                                           seatune_cap
-xbuf   vdd 0 x vout vout ibuf pdo pdbo               seatune_buf
+xbuf   vdd 0 x vout vout ibuf pdo pdbo irx           seatune_buf
 vprobe tap    o     dc 0 ac 1
 cload  vout   0     2p
 

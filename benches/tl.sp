@@ -30,7 +30,7 @@ rpd    pds    pd    1k
 xbias  vdd 0 iref igm b0 b1 b2 lpin pd ita irx isetb z ibuf irefo
 +      pdo pdbo bo0 bo1 bo2                          seatune_bias
 xref   vdd 0 irefo igm tg tg pdo pdbo                seatune_ref
-xbufb  vdd 0 mid mid mid ibuf pdo pdbo               seatune_buf
+xbufb  vdd 0 mid mid mid ibuf pdo pdbo irx           seatune_buf
 vmid   mid    0     {vin_dc}
 
 * ---- TA with its output held at mid-supply ------------------------------------------

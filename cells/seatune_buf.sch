@@ -35,13 +35,13 @@ C {lab_pin.sym} 620 -270 0 1 {name=l11 lab=GATE2}
 C {lab_pin.sym} 620 -300 0 1 {name=l12 lab=VDD}
 T {clamp, also turns OUT off} 520 -250 0 0 0.2 0.2 {}
 T {First stage} -80 -440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MMIRD l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MMIRD l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=MIRROR}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=MIRROR}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=VDD}
-T {4 units of 5/0.5, same density as MOUT} -80 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MMIRO l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8 units of 5/0.5, both pairs' current at MOUT's density} -80 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MMIRO l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l18 lab=MIRROR}
 C {lab_pin.sym} 320 -270 0 1 {name=l19 lab=GATE2}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 920 -330 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=GATE2}
 C {lab_pin.sym} 920 -270 0 1 {name=l31 lab=OUT}
 C {lab_pin.sym} 920 -300 0 1 {name=l32 lab=VDD}
-T {12 times MMIRD for zero systematic offset, gm 4.2 mS} 820 -250 0 0 0.2 0.2 {}
+T {6 times MMIRD for zero systematic offset, gm 4.2 mS} 820 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RNULL w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l33 lab=GATE2}
 C {lab_pin.sym} 600 30 0 1 {name=l34 lab=ZERO}
@@ -93,3 +93,137 @@ C {lab_pin.sym} 880 300 0 0 {name=l46 lab=IB}
 C {lab_pin.sym} 920 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 300 0 1 {name=l48 lab=VSS}
 T {30 units, 600 uA for the 2 pF load} 820 350 0 0 0.2 0.2 {}
+T {DC level correction} -700 800 0 0 0.3 0.3 {}
+T {An auxiliary pair in parallel with the input pair takes the replica's y and x levels, so the loop sets OUT at INP less the x stage's offset.} -700 840 0 0 0.2 0.2 {}
+C {ipin.sym} -640 900 0 0 {name=p9 lab=IRX}
+T {Auxiliary pair} -80 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MQA1 l=0.6u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=lq1 lab=MIRROR}
+C {lab_pin.sym} -20 1000 0 0 {name=lq2 lab=XRF}
+C {lab_pin.sym} 20 1030 0 1 {name=lq3 lab=TAILA}
+C {lab_pin.sym} 20 1000 0 1 {name=lq4 lab=VSS}
+T {matches MINN} -80 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MQA2 l=0.6u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=lq5 lab=GATE2}
+C {lab_pin.sym} 280 1000 0 0 {name=lq6 lab=YRF}
+C {lab_pin.sym} 320 1030 0 1 {name=lq7 lab=TAILA}
+C {lab_pin.sym} 320 1000 0 1 {name=lq8 lab=VSS}
+T {matches MINP} 240 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1150 0 0 {name=MQT l=1u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1120 0 1 {name=lq9 lab=TAILA}
+C {lab_pin.sym} 280 1150 0 0 {name=lq10 lab=IB}
+C {lab_pin.sym} 320 1180 0 1 {name=lq11 lab=VSS}
+C {lab_pin.sym} 320 1150 0 1 {name=lq12 lab=VSS}
+T {as MTAIL, equal gm keeps the correction exact} 240 1200 0 0 0.2 0.2 {}
+T {Replica of the x stage at half scale, bodies at sources, biased from IRX} -80 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 1400 0 0 {name=MQC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 1370 0 1 {name=lq13 lab=VDD}
+C {lab_pin.sym} -320 1400 0 0 {name=lq14 lab=PDB}
+C {lab_pin.sym} -280 1430 0 1 {name=lq15 lab=NBR}
+C {lab_pin.sym} -280 1400 0 1 {name=lq16 lab=VDD}
+T {clamp, rail-to-rail gate, L 0.5} -380 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MQ2 l=2u w=18u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=lq17 lab=VDD}
+C {lab_pin.sym} -20 1400 0 0 {name=lq18 lab=NBR}
+C {lab_pin.sym} 20 1430 0 1 {name=lq19 lab=NBR}
+C {lab_pin.sym} 20 1400 0 1 {name=lq20 lab=VDD}
+T {half of MR5} -80 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=MQ3 l=2u w=18u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=lq21 lab=VDD}
+C {lab_pin.sym} 280 1400 0 0 {name=lq22 lab=NBR}
+C {lab_pin.sym} 320 1430 0 1 {name=lq23 lab=N1R}
+C {lab_pin.sym} 320 1400 0 1 {name=lq24 lab=VDD}
+T {half of MR6} 240 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1700 0 0 {name=MQ1 l=2.8u w=13.23u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=lq25 lab=NBR}
+C {lab_pin.sym} -20 1700 0 0 {name=lq26 lab=IRX}
+C {lab_pin.sym} 20 1730 0 1 {name=lq27 lab=VSS}
+C {lab_pin.sym} 20 1700 0 1 {name=lq28 lab=VSS}
+T {half of MR4, copies the CCII's IRX diode in both states} -80 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1700 0 0 {name=MQ4 l=2.8u w=13.23u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1670 0 1 {name=lq29 lab=N2R}
+C {lab_pin.sym} 280 1700 0 0 {name=lq30 lab=IRX}
+C {lab_pin.sym} 320 1730 0 1 {name=lq31 lab=VSS}
+C {lab_pin.sym} 320 1700 0 1 {name=lq32 lab=VSS}
+T {half of MR3} 240 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=MQ5 l=0.5u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=lq33 lab=N1R}
+C {lab_pin.sym} 580 1400 0 0 {name=lq34 lab=YR}
+C {lab_pin.sym} 620 1430 0 1 {name=lq35 lab=D1R}
+C {lab_pin.sym} 620 1400 0 1 {name=lq36 lab=N1R}
+T {half of M1} 540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1650 0 0 {name=MQ6 l=1u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1620 0 1 {name=lq37 lab=D2R}
+C {lab_pin.sym} 580 1650 0 0 {name=lq38 lab=YR}
+C {lab_pin.sym} 620 1680 0 1 {name=lq39 lab=N2R}
+C {lab_pin.sym} 620 1650 0 1 {name=lq40 lab=N2R}
+T {half of M2} 540 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1400 0 0 {name=MQ7 l=1u w=4.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 1 {name=lq41 lab=D3R}
+C {lab_pin.sym} 880 1400 0 0 {name=lq42 lab=N1R}
+C {lab_pin.sym} 920 1430 0 1 {name=lq43 lab=XR}
+C {lab_pin.sym} 920 1400 0 1 {name=lq44 lab=XR}
+T {half of M3, as M3A} 840 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1650 0 0 {name=MQ8 l=0.5u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1620 0 1 {name=lq45 lab=XR}
+C {lab_pin.sym} 880 1650 0 0 {name=lq46 lab=N2R}
+C {lab_pin.sym} 920 1680 0 1 {name=lq47 lab=D4R}
+C {lab_pin.sym} 920 1650 0 1 {name=lq48 lab=XR}
+T {half of M4, as M4A} 840 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MQ10 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=lq49 lab=VDD}
+C {lab_pin.sym} 1180 1400 0 0 {name=lq50 lab=D2R}
+C {lab_pin.sym} 1220 1430 0 1 {name=lq51 lab=D2R}
+C {lab_pin.sym} 1220 1400 0 1 {name=lq52 lab=VDD}
+T {half of MP2D} 1140 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1650 0 0 {name=MQ9 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1620 0 1 {name=lq53 lab=D1R}
+C {lab_pin.sym} 1180 1650 0 0 {name=lq54 lab=D1R}
+C {lab_pin.sym} 1220 1680 0 1 {name=lq55 lab=VSS}
+C {lab_pin.sym} 1220 1650 0 1 {name=lq56 lab=VSS}
+T {half of MN1D} 1140 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MQ11 l=0.5u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 1 {name=lq57 lab=VDD}
+C {lab_pin.sym} 1480 1400 0 0 {name=lq58 lab=D3R}
+C {lab_pin.sym} 1520 1430 0 1 {name=lq59 lab=D3R}
+C {lab_pin.sym} 1520 1400 0 1 {name=lq60 lab=VDD}
+T {half of MP3, holds VDS of MQ7 at M3's} 1440 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1650 0 0 {name=MQ12 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1620 0 1 {name=lq61 lab=D4R}
+C {lab_pin.sym} 1480 1650 0 0 {name=lq62 lab=D4R}
+C {lab_pin.sym} 1520 1680 0 1 {name=lq63 lab=VSS}
+C {lab_pin.sym} 1520 1650 0 1 {name=lq64 lab=VSS}
+T {half of MN4} 1440 1700 0 0 0.2 0.2 {}
+T {Divider and low-pass} -80 1900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MQS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=lq65 lab=VDD}
+C {lab_pin.sym} -20 2000 0 0 {name=lq66 lab=PD}
+C {lab_pin.sym} 20 2030 0 1 {name=lq67 lab=YT}
+C {lab_pin.sym} 20 2000 0 1 {name=lq68 lab=VDD}
+T {opens the divider in power-down, L 0.5} -80 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 2000 0 0 {name=RQ1 w=0.5e-6 l=67.54e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1970 0 1 {name=lq69 lab=YT}
+C {lab_pin.sym} 300 2030 0 1 {name=lq70 lab=YR}
+C {sg13g2_pr/rhigh.sym} 300 2150 0 0 {name=RQ2 w=0.5e-6 l=67.54e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2120 0 1 {name=lq71 lab=YR}
+C {lab_pin.sym} 300 2180 0 1 {name=lq72 lab=VSS}
+T {200 kOhm each, YR at VDD/2 for 8 uA} 240 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 2000 0 0 {name=RQ3 w=0.5e-6 l=135.18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 1970 0 1 {name=lq73 lab=XR}
+C {lab_pin.sym} 700 2030 0 1 {name=lq74 lab=XRF}
+T {400 kOhm} 640 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 2150 0 0 {name=RQ4 w=0.5e-6 l=101.36e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 2120 0 1 {name=lq75 lab=YR}
+C {lab_pin.sym} 700 2180 0 1 {name=lq76 lab=YRF}
+T {300 kOhm, the divider's 100 kOhm makes up the X side's} 640 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2000 0 0 {name=MQF1 l=10u w=114u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1970 0 1 {name=lq77 lab=VSS}
+C {lab_pin.sym} 1080 2000 0 0 {name=lq78 lab=XRF}
+C {lab_pin.sym} 1120 2030 0 1 {name=lq79 lab=VSS}
+C {lab_pin.sym} 1120 2000 0 1 {name=lq80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2150 0 0 {name=MQF2 l=10u w=114u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2120 0 1 {name=lq81 lab=VSS}
+C {lab_pin.sym} 1080 2150 0 0 {name=lq82 lab=YRF}
+C {lab_pin.sym} 1120 2180 0 1 {name=lq83 lab=VSS}
+C {lab_pin.sym} 1120 2150 0 1 {name=lq84 lab=VSS}
+T {5 pF gate capacitors, pole near 80 kHz keeps the replica's noise out of the band} 1040 2220 0 0 0.2 0.2 {}

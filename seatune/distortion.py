@@ -106,7 +106,7 @@ def sweeps_deck(header, netlist, op):
     # Buffer as a follower
     lines += [model.source("vbf_inp", "bf_inp", ap["x"]),
               model.source("vbf_ib", "bf_ib", ap["ibuf"]),
-              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf"]
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb cx_irx seatune_buf"]
 
     # Capacitor, read at one AC point
     lines += [model.source("vcp", "cp_top", ap["o"], 1), "xcp cp_top 0 seatune_cap"]

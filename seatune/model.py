@@ -367,7 +367,7 @@ def blocks_deck(header, netlist, root, op, loads):
     # Buffer: a follower on X into its load
     lines += [source("vbf_inp", "bf_inp", ap["x"]),
               bias("vbf_ib", "bf_ib", ap["ibuf"], loads["ibuf"]),
-              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb ap_irx seatune_buf",
               f"cbf_load bf_out 0 {C_LOAD + loads['vout']:.6g}"]
     forward += ["vbf_inp"]
     outputs += ["v(bf_out)", "i(vbf_inp)"]
@@ -426,7 +426,7 @@ def noise_deck(header, netlist, root, op, loads):
               "hbo nbo 0 vbout 1"]
     # Buffer
     lines += [source("vbf_inp", "bf_inp", ap["x"], 1), source("vbf_ib", "bf_ib", ap["ibuf"]),
-              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb cc_irx seatune_buf",
               f"cbf_load bf_out 0 {C_LOAD + loads['vout']:.6g}"]
     runs = [("nt", "v(nta)", "vta_inp"), ("nx", "v(cc_x)", "vcc_y"), ("nz", "v(ncz)", "vcc_y"),
             ("nb", "v(nbo)", "vbout"), ("buf", "v(bf_out)", "vbf_inp")]

@@ -16,7 +16,7 @@ xref  VDD VSS IREFO IGM TG TG PDO PDBO                seatune_ref
 * ---- section -------------------------------------------------------------------
 xcore VDD VSS VIN X O Z ITA IRX ISETB BO0 BO1 BO2 PDO PDBO seatune_vdcc
 xcap  O VSS                                           seatune_cap
-xbuf  VDD VSS X VOUT VOUT IBUF PDO PDBO               seatune_buf
+xbuf  VDD VSS X VOUT VOUT IBUF PDO PDBO IRX           seatune_buf
 
 * ---- estimated wire loads --------------------------------------------------------
 cwita   ITA   VSS  20f
