@@ -35,13 +35,13 @@ C {lab_pin.sym} 620 -270 0 1 {name=l11 lab=GATE2}
 C {lab_pin.sym} 620 -300 0 1 {name=l12 lab=VDD}
 T {clamp, also turns OUT off} 520 -250 0 0 0.2 0.2 {}
 T {First stage} -80 -440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MMIRD l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MMIRD l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=MIRROR}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=MIRROR}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=VDD}
-T {8 units of 5/0.5, both pairs' current at MOUT's density} -80 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MMIRO l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6 units of 5/0.5, both pairs' current at MOUT's density} -80 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MMIRO l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l18 lab=MIRROR}
 C {lab_pin.sym} 320 -270 0 1 {name=l19 lab=GATE2}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 920 -330 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=GATE2}
 C {lab_pin.sym} 920 -270 0 1 {name=l31 lab=OUT}
 C {lab_pin.sym} 920 -300 0 1 {name=l32 lab=VDD}
-T {6 times MMIRD for zero systematic offset, gm 4.2 mS} 820 -250 0 0 0.2 0.2 {}
+T {8 times MMIRD for zero systematic offset, gm 4.2 mS} 820 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RNULL w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l33 lab=GATE2}
 C {lab_pin.sym} 600 30 0 1 {name=l34 lab=ZERO}
@@ -94,28 +94,28 @@ C {lab_pin.sym} 920 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 300 0 1 {name=l48 lab=VSS}
 T {30 units, 600 uA for the 2 pF load} 820 350 0 0 0.2 0.2 {}
 T {DC level correction} -700 800 0 0 0.3 0.3 {}
-T {An auxiliary pair in parallel with the input pair takes the replica's y and x levels, so the loop sets OUT at INP less the x stage's offset.} -700 840 0 0 0.2 0.2 {}
+T {A half-size auxiliary pair in parallel with the input pair takes twice the x stage's offset from two stacked replicas, so the loop sets OUT at INP less that offset. Its gates are held at DC, so no node is added inside the loop.} -700 840 0 0 0.2 0.2 {}
 C {ipin.sym} -640 900 0 0 {name=p9 lab=IRX}
 T {Auxiliary pair} -80 900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MQA1 l=0.6u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MQA1 l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=lq1 lab=MIRROR}
 C {lab_pin.sym} -20 1000 0 0 {name=lq2 lab=XRF}
 C {lab_pin.sym} 20 1030 0 1 {name=lq3 lab=TAILA}
 C {lab_pin.sym} 20 1000 0 1 {name=lq4 lab=VSS}
-T {matches MINN} -80 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MQA2 l=0.6u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half of MINN, gm/2 at its density} -80 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MQA2 l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=lq5 lab=GATE2}
 C {lab_pin.sym} 280 1000 0 0 {name=lq6 lab=YRF}
 C {lab_pin.sym} 320 1030 0 1 {name=lq7 lab=TAILA}
 C {lab_pin.sym} 320 1000 0 1 {name=lq8 lab=VSS}
-T {matches MINP} 240 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1150 0 0 {name=MQT l=1u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half of MINP} 240 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1150 0 0 {name=MQT l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1120 0 1 {name=lq9 lab=TAILA}
 C {lab_pin.sym} 280 1150 0 0 {name=lq10 lab=IB}
 C {lab_pin.sym} 320 1180 0 1 {name=lq11 lab=VSS}
 C {lab_pin.sym} 320 1150 0 1 {name=lq12 lab=VSS}
-T {as MTAIL, equal gm keeps the correction exact} 240 1200 0 0 0.2 0.2 {}
-T {Replica of the x stage at half scale, bodies at sources, biased from IRX} -80 1300 0 0 0.25 0.25 {}
+T {half of MTAIL, 50 uA, so the pair's gm is exactly half} 240 1200 0 0 0.2 0.2 {}
+T {Two replicas of the x stage at half scale in series, bodies at sources, biased from IRX} -80 1300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 1400 0 0 {name=MQC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 1370 0 1 {name=lq13 lab=VDD}
 C {lab_pin.sym} -320 1400 0 0 {name=lq14 lab=PDB}
@@ -194,6 +194,67 @@ C {lab_pin.sym} 1480 1650 0 0 {name=lq62 lab=D4R}
 C {lab_pin.sym} 1520 1680 0 1 {name=lq63 lab=VSS}
 C {lab_pin.sym} 1520 1650 0 1 {name=lq64 lab=VSS}
 T {half of MN4} 1440 1700 0 0 0.2 0.2 {}
+T {second replica, input XR, output XR2} 1800 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1400 0 0 {name=MQ14 l=2u w=18u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 1 {name=lq85 lab=VDD}
+C {lab_pin.sym} 1780 1400 0 0 {name=lq86 lab=NBR}
+C {lab_pin.sym} 1820 1430 0 1 {name=lq87 lab=N1R2}
+C {lab_pin.sym} 1820 1400 0 1 {name=lq88 lab=VDD}
+T {as MQ3} 1740 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1700 0 0 {name=MQ13 l=2.8u w=13.23u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1670 0 1 {name=lq89 lab=N2R2}
+C {lab_pin.sym} 1780 1700 0 0 {name=lq90 lab=IRX}
+C {lab_pin.sym} 1820 1730 0 1 {name=lq91 lab=VSS}
+C {lab_pin.sym} 1820 1700 0 1 {name=lq92 lab=VSS}
+T {as MQ4} 1740 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1400 0 0 {name=MQ15 l=0.5u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1370 0 1 {name=lq93 lab=N1R2}
+C {lab_pin.sym} 2080 1400 0 0 {name=lq94 lab=XR}
+C {lab_pin.sym} 2120 1430 0 1 {name=lq95 lab=D1R2}
+C {lab_pin.sym} 2120 1400 0 1 {name=lq96 lab=N1R2}
+T {as MQ5} 2040 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1650 0 0 {name=MQ16 l=1u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1620 0 1 {name=lq97 lab=D2R2}
+C {lab_pin.sym} 2080 1650 0 0 {name=lq98 lab=XR}
+C {lab_pin.sym} 2120 1680 0 1 {name=lq99 lab=N2R2}
+C {lab_pin.sym} 2120 1650 0 1 {name=lq100 lab=N2R2}
+T {as MQ6} 2040 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1400 0 0 {name=MQ17 l=1u w=4.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 1 {name=lq101 lab=D3R2}
+C {lab_pin.sym} 2380 1400 0 0 {name=lq102 lab=N1R2}
+C {lab_pin.sym} 2420 1430 0 1 {name=lq103 lab=XR2}
+C {lab_pin.sym} 2420 1400 0 1 {name=lq104 lab=XR2}
+T {as MQ7} 2340 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1650 0 0 {name=MQ18 l=0.5u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1620 0 1 {name=lq105 lab=XR2}
+C {lab_pin.sym} 2380 1650 0 0 {name=lq106 lab=N2R2}
+C {lab_pin.sym} 2420 1680 0 1 {name=lq107 lab=D4R2}
+C {lab_pin.sym} 2420 1650 0 1 {name=lq108 lab=XR2}
+T {as MQ8} 2340 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1400 0 0 {name=MQ20 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1370 0 1 {name=lq109 lab=VDD}
+C {lab_pin.sym} 2680 1400 0 0 {name=lq110 lab=D2R2}
+C {lab_pin.sym} 2720 1430 0 1 {name=lq111 lab=D2R2}
+C {lab_pin.sym} 2720 1400 0 1 {name=lq112 lab=VDD}
+T {as MQ10} 2640 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1650 0 0 {name=MQ19 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1620 0 1 {name=lq113 lab=D1R2}
+C {lab_pin.sym} 2680 1650 0 0 {name=lq114 lab=D1R2}
+C {lab_pin.sym} 2720 1680 0 1 {name=lq115 lab=VSS}
+C {lab_pin.sym} 2720 1650 0 1 {name=lq116 lab=VSS}
+T {as MQ9} 2640 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1400 0 0 {name=MQ21 l=0.5u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1370 0 1 {name=lq117 lab=VDD}
+C {lab_pin.sym} 2980 1400 0 0 {name=lq118 lab=D3R2}
+C {lab_pin.sym} 3020 1430 0 1 {name=lq119 lab=D3R2}
+C {lab_pin.sym} 3020 1400 0 1 {name=lq120 lab=VDD}
+T {as MQ11} 2940 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1650 0 0 {name=MQ22 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1620 0 1 {name=lq121 lab=D4R2}
+C {lab_pin.sym} 2980 1650 0 0 {name=lq122 lab=D4R2}
+C {lab_pin.sym} 3020 1680 0 1 {name=lq123 lab=VSS}
+C {lab_pin.sym} 3020 1650 0 1 {name=lq124 lab=VSS}
+T {as MQ12} 2940 1700 0 0 0.2 0.2 {}
 T {Divider and low-pass} -80 1900 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MQS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=lq65 lab=VDD}
@@ -209,7 +270,7 @@ C {lab_pin.sym} 300 2120 0 1 {name=lq71 lab=YR}
 C {lab_pin.sym} 300 2180 0 1 {name=lq72 lab=VSS}
 T {200 kOhm each, YR at VDD/2 for 8 uA} 240 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 2000 0 0 {name=RQ3 w=0.5e-6 l=135.18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1970 0 1 {name=lq73 lab=XR}
+C {lab_pin.sym} 700 1970 0 1 {name=lq73 lab=XR2}
 C {lab_pin.sym} 700 2030 0 1 {name=lq74 lab=XRF}
 T {400 kOhm} 640 2070 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 2150 0 0 {name=RQ4 w=0.5e-6 l=101.36e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
