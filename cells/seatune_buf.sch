@@ -276,7 +276,7 @@ T {400 kOhm} 640 2070 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 2150 0 0 {name=RQ4 w=0.5e-6 l=101.36e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 2120 0 1 {name=lq75 lab=YR}
 C {lab_pin.sym} 700 2180 0 1 {name=lq76 lab=YRF}
-T {300 kOhm, the divider's 100 kOhm makes up the X side's} 640 2220 0 0 0.2 0.2 {}
+T {300 kOhm, with the divider's 100 kOhm matches RQ3} 640 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2000 0 0 {name=MQF1 l=10u w=114u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1970 0 1 {name=lq77 lab=VSS}
 C {lab_pin.sym} 1080 2000 0 0 {name=lq78 lab=XRF}
