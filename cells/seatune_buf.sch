@@ -256,12 +256,18 @@ C {lab_pin.sym} 3020 1680 0 1 {name=lq123 lab=VSS}
 C {lab_pin.sym} 3020 1650 0 1 {name=lq124 lab=VSS}
 T {as MQ12} 2940 1700 0 0 0.2 0.2 {}
 T {Divider and low-pass} -80 1900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MQS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MQS l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=lq65 lab=VDD}
-C {lab_pin.sym} -20 2000 0 0 {name=lq66 lab=PD}
+C {lab_pin.sym} -20 2000 0 0 {name=lq66 lab=NBR}
 C {lab_pin.sym} 20 2030 0 1 {name=lq67 lab=YT}
 C {lab_pin.sym} 20 2000 0 1 {name=lq68 lab=VDD}
-T {opens the divider in power-down, L 0.5} -80 2050 0 0 0.2 0.2 {}
+T {closes with the replica's bias, so YR and XR rise together; open in power-down} -80 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=MQD l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=lq125 lab=XR2}
+C {lab_pin.sym} -20 2200 0 0 {name=lq126 lab=PD}
+C {lab_pin.sym} 20 2230 0 1 {name=lq127 lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=lq128 lab=VSS}
+T {clears XR2 in power-down, rail-to-rail gate, L 0.6} -80 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 2000 0 0 {name=RQ1 w=0.5e-6 l=67.54e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1970 0 1 {name=lq69 lab=YT}
 C {lab_pin.sym} 300 2030 0 1 {name=lq70 lab=YR}
@@ -277,14 +283,10 @@ C {sg13g2_pr/rhigh.sym} 700 2150 0 0 {name=RQ4 w=0.5e-6 l=101.36e-6 model=rhigh 
 C {lab_pin.sym} 700 2120 0 1 {name=lq75 lab=YR}
 C {lab_pin.sym} 700 2180 0 1 {name=lq76 lab=YRF}
 T {300 kOhm, with the divider's 100 kOhm matches RQ3} 640 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2000 0 0 {name=MQF1 l=10u w=114u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1970 0 1 {name=lq77 lab=VSS}
-C {lab_pin.sym} 1080 2000 0 0 {name=lq78 lab=XRF}
-C {lab_pin.sym} 1120 2030 0 1 {name=lq79 lab=VSS}
-C {lab_pin.sym} 1120 2000 0 1 {name=lq80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2150 0 0 {name=MQF2 l=10u w=114u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2120 0 1 {name=lq81 lab=VSS}
-C {lab_pin.sym} 1080 2150 0 0 {name=lq82 lab=YRF}
-C {lab_pin.sym} 1120 2180 0 1 {name=lq83 lab=VSS}
-C {lab_pin.sym} 1120 2150 0 1 {name=lq84 lab=VSS}
-T {5 pF gate capacitors, pole near 80 kHz keeps the replica's noise out of the band} 1040 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 2000 0 0 {name=CQF1 w=28.87e-6 l=28.87e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1100 1970 0 1 {name=lq77 lab=XRF}
+C {lab_pin.sym} 1100 2030 0 1 {name=lq78 lab=YRF}
+C {sg13g2_pr/cap_cmim.sym} 1100 2150 0 0 {name=CQF2 w=28.87e-6 l=28.87e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1100 2120 0 1 {name=lq81 lab=YRF}
+C {lab_pin.sym} 1100 2180 0 1 {name=lq82 lab=XRF}
+T {2.5 pF across the pair's gates, pole near 80 kHz keeps the replica's noise out of the band. The two halves face opposite ways, so both gates carry the same plate parasitics and the wake-up step stays common mode.} 1040 2220 0 0 0.2 0.2 {}
