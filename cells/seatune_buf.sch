@@ -170,7 +170,7 @@ C {lab_pin.sym} 880 1650 0 0 {name=lq46 lab=N2R}
 C {lab_pin.sym} 920 1680 0 1 {name=lq47 lab=D4R}
 C {lab_pin.sym} 920 1650 0 1 {name=lq48 lab=XR}
 T {half of M4, as M4A} 840 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MQ10 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MQ10 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=lq49 lab=VDD}
 C {lab_pin.sym} 1180 1400 0 0 {name=lq50 lab=D2R}
 C {lab_pin.sym} 1220 1430 0 1 {name=lq51 lab=D2R}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1180 1650 0 0 {name=lq54 lab=D1R}
 C {lab_pin.sym} 1220 1680 0 1 {name=lq55 lab=VSS}
 C {lab_pin.sym} 1220 1650 0 1 {name=lq56 lab=VSS}
 T {half of MN1D} 1140 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MQ11 l=0.5u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=MQ11 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=lq57 lab=VDD}
 C {lab_pin.sym} 1480 1400 0 0 {name=lq58 lab=D3R}
 C {lab_pin.sym} 1520 1430 0 1 {name=lq59 lab=D3R}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 2380 1650 0 0 {name=lq106 lab=N2R2}
 C {lab_pin.sym} 2420 1680 0 1 {name=lq107 lab=D4R2}
 C {lab_pin.sym} 2420 1650 0 1 {name=lq108 lab=XR2}
 T {as MQ8} 2340 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1400 0 0 {name=MQ20 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1400 0 0 {name=MQ20 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1370 0 1 {name=lq109 lab=VDD}
 C {lab_pin.sym} 2680 1400 0 0 {name=lq110 lab=D2R2}
 C {lab_pin.sym} 2720 1430 0 1 {name=lq111 lab=D2R2}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 2680 1650 0 0 {name=lq114 lab=D1R2}
 C {lab_pin.sym} 2720 1680 0 1 {name=lq115 lab=VSS}
 C {lab_pin.sym} 2720 1650 0 1 {name=lq116 lab=VSS}
 T {as MQ9} 2640 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1400 0 0 {name=MQ21 l=0.5u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1400 0 0 {name=MQ21 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=lq117 lab=VDD}
 C {lab_pin.sym} 2980 1400 0 0 {name=lq118 lab=D3R2}
 C {lab_pin.sym} 3020 1430 0 1 {name=lq119 lab=D3R2}
