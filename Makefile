@@ -18,7 +18,7 @@ CORNER     ?= tt
 BENCH      ?= ap
 
 CELLS      := seatune_ta seatune_ccii seatune_camp seatune_cap \
-              seatune_ref seatune_bias seatune_buf
+              seatune_ref seatune_bias seatune_buf seatune_level
 NETLISTS   := $(CELLS:%=build/netlists/%.spice)
 
 .PHONY: all setup netlists layout figures sim typ mismatch test check signoff clean

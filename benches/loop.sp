@@ -30,14 +30,15 @@ rpd    pds    pd    1k
 * ---- bias bank and servo as in the macro ---------------------------------------------
 xbias  vdd 0 iref igm b0 b1 b2 lpin pd ita irx isetb z ibuf irefo
 +      pdo pdbo bo0 bo1 bo2                          seatune_bias
-xref   vdd 0 irefo igm tg tg pdo pdbo                seatune_ref
+xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb        seatune_ref
 
 * ---- section with the loop broken at O ------------------------------------------------
-xta    vdd 0 tap vin x ita pdo pdbo                  seatune_ta
+xta    vdd 0 tap vin x ita pdo pdbo lvl bg bgb      seatune_ta
 xccii  vdd 0 vin x z irx pdo pdbo                    seatune_ccii
 xcamp  vdd 0 z o isetb bo0 bo1 bo2 pdo pdbo          seatune_camp
 xcap   o 0                                           seatune_cap
-xbuf   vdd 0 x vout vout ibuf pdo pdbo               seatune_buf
+xbuf   vdd 0 x vout vout ibuf pdo pdbo lvl bg bgb   seatune_buf
+xlvl   vin lvl 0                                     seatune_level
 vprobe tap    o     dc 0 ac 1
 cload  vout   0     2p
 

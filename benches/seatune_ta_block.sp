@@ -28,7 +28,7 @@ rpdb    pdbs    pdb     1k
 * ---- block, z-copy output held at mid-supply as by the x terminal -----------------------
 * The hold inductor is a short in the gm run and is made large for the
 * output resistance run, so the operating point is the same in both.
-xta     vdd 0 inp inn zc ita pd pdb            seatune_ta
+xta     vdd 0 inp inn zc ita pd pdb inn pdb pd seatune_ta
 lhold   zc      zcs     1n
 vzc     zcs     0       dc {vmid} ac 0
 izc     0       zc      dc 0 ac 0

@@ -29,13 +29,13 @@ rpd    pds    pd    1k
 * ---- bias bank and servo as in the macro ---------------------------------------------
 xbias  vdd 0 iref igm b0 b1 b2 lpin pd ita irx isetb z ibuf irefo
 +      pdo pdbo bo0 bo1 bo2                          seatune_bias
-xref   vdd 0 irefo igm tg tg pdo pdbo                seatune_ref
-xbufb  vdd 0 mid mid mid ibuf pdo pdbo               seatune_buf
+xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb        seatune_ref
+xbufb  vdd 0 mid mid mid ibuf pdo pdbo mid pdbo pdo seatune_buf
 vmid   mid    0     {vin_dc}
 
 * ---- TA with its output held at mid-supply ------------------------------------------
 vtap   tap    0     dc {vin_dc} ac 0
-xta    vdd 0 tap mid zc ita pdo pdbo                 seatune_ta
+xta    vdd 0 tap mid zc ita pdo pdbo mid pdbo pdo   seatune_ta
 vzc    zc     0     {vin_dc}
 
 * ---- CCII into the B amplifier, whose output is held at mid-supply ----------------------

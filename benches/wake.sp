@@ -29,11 +29,12 @@ rpd    pds    pd    1k
 xdut   vdd 0 vin vout iref b0 b1 b2 lpin pd  seatune
 cload  vout   0     2p
 
-* O starts at either rail, and the power-down gates pull it to VIN before PD falls.
+* O starts at either rail, and the hold gates pull it to the level before PD falls.
 .ic v(xdut.o)={o_high*vdd}
 
-* Bias nodes float in power-down. A 1 TOhm shunt on every node lets the
-* powered-down operating point converge without the transient fallback.
+* Every gate is clamped in power-down, but nodes between two off devices still
+* float. Without a 1 TOhm shunt on every node the powered-down operating point
+* with O at VDD fails at ss_cold (timestep too small).
 .option rshunt=1e12
 
 .control

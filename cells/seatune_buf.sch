@@ -89,7 +89,34 @@ C {lab_pin.sym} 320 300 0 1 {name=l44 lab=VSS}
 T {5 units, 100 uA, 0.35 V above vdsat at ss} 240 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MSINK l=1u w=240u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l45 lab=OUT}
-C {lab_pin.sym} 880 300 0 0 {name=l46 lab=IB}
+C {lab_pin.sym} 880 300 0 0 {name=l46 lab=SINK}
 C {lab_pin.sym} 920 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 300 0 1 {name=l48 lab=VSS}
 T {30 units, 600 uA for the 2 pF load} 820 350 0 0 0.2 0.2 {}
+C {ipin.sym} 1400 -480 0 0 {name=p9 lab=LVL}
+C {ipin.sym} 1400 -460 0 0 {name=p10 lab=BG}
+C {ipin.sym} 1400 -440 0 0 {name=p11 lab=BGB}
+T {Wake order} 1400 -360 0 0 0.3 0.3 {}
+T {MSINK's gate follows IB through RH1, so the output sink comes up after GATE2 has
+left VDD and cannot pull OUT down on its own. OUT is held at the level until bias is good.} 1400 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -100 0 0 {name=RH1 w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -130 0 1 {name=l100 lab=IB}
+C {lab_pin.sym} 1500 -70 0 1 {name=l101 lab=SINK}
+T {about 100 kOhm, 60 ns with the MSINK gate} 1540 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MH1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l102 lab=SINK}
+C {lab_pin.sym} 1480 300 0 0 {name=l103 lab=PD}
+C {lab_pin.sym} 1520 330 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 1520 300 0 1 {name=l105 lab=VSS}
+T {clamp, rail-to-rail gate, L 0.6} 1420 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MH2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=l106 lab=OUT}
+C {lab_pin.sym} 1780 300 0 0 {name=l107 lab=BGB}
+C {lab_pin.sym} 1820 330 0 1 {name=l108 lab=LVL}
+C {lab_pin.sym} 1820 300 0 1 {name=l109 lab=VSS}
+T {OUT to the level until bias is good} 1720 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MH3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l110 lab=LVL}
+C {lab_pin.sym} 1980 300 0 0 {name=l111 lab=BG}
+C {lab_pin.sym} 2020 330 0 1 {name=l112 lab=OUT}
+C {lab_pin.sym} 2020 300 0 1 {name=l113 lab=VDD}

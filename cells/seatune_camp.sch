@@ -255,3 +255,9 @@ C {lab_pin.sym} 2280 -50 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} 2320 -20 0 1 {name=l230 lab=VM}
 C {lab_pin.sym} 2320 -50 0 1 {name=l231 lab=VSS}
 T {replica of an on switch} 2350 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -200 0 0 {name=MH1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -230 0 1 {name=l300 lab=VM}
+C {lab_pin.sym} 3480 -200 0 0 {name=l301 lab=PD}
+C {lab_pin.sym} 3520 -170 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 3520 -200 0 1 {name=l303 lab=VSS}
+T {clamp, VM has no current in power-down} 3420 -150 0 0 0.2 0.2 {}

@@ -142,7 +142,7 @@ C {lab_pin.sym} 2420 -200 0 1 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -200 0 0 {name=MC2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 1 {name=l85 lab=N1}
 C {lab_pin.sym} 2580 -200 0 0 {name=l86 lab=PD}
-C {lab_pin.sym} 2620 -170 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 2620 -170 0 1 {name=l87 lab=X}
 C {lab_pin.sym} 2620 -200 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -200 0 0 {name=MC3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -230 0 1 {name=l89 lab=D4}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 2380 -600 0 0 {name=l98 lab=PDB}
 C {lab_pin.sym} 2420 -570 0 1 {name=l99 lab=NB}
 C {lab_pin.sym} 2420 -600 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -600 0 0 {name=MC6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -630 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 2620 -630 0 1 {name=l101 lab=X}
 C {lab_pin.sym} 2580 -600 0 0 {name=l102 lab=PDB}
 C {lab_pin.sym} 2620 -570 0 1 {name=l103 lab=N2}
 C {lab_pin.sym} 2620 -600 0 1 {name=l104 lab=VDD}
@@ -240,3 +240,17 @@ C {lab_pin.sym} 2580 -850 0 0 {name=l154 lab=VB}
 C {lab_pin.sym} 2620 -820 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 2620 -850 0 1 {name=l156 lab=VSS}
 T {VCN two VGS above VSS} 2650 -860 0 0 0.2 0.2 {}
+T {N1 and N2 rest on X in power-down, near their operating levels rather than at the rails,
+so neither output device leads when IRX arrives (MC2, MC6)} 3500 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -600 0 0 {name=MH1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -630 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 3480 -600 0 0 {name=l301 lab=PDB}
+C {lab_pin.sym} 3520 -570 0 1 {name=l302 lab=VCP}
+C {lab_pin.sym} 3520 -600 0 1 {name=l303 lab=VDD}
+T {clamp, cascodes off} 3420 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -200 0 0 {name=MH2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -230 0 1 {name=l304 lab=VCN}
+C {lab_pin.sym} 3480 -200 0 0 {name=l305 lab=PD}
+C {lab_pin.sym} 3520 -170 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 3520 -200 0 1 {name=l307 lab=VSS}
+T {clamp, cascode off} 3420 -150 0 0 0.2 0.2 {}

@@ -331,3 +331,116 @@ C {lab_pin.sym} 3900 120 0 0 {name=l196 lab=PD}
 C {lab_pin.sym} 3940 150 0 1 {name=l197 lab=VSS}
 C {lab_pin.sym} 3940 120 0 1 {name=l198 lab=VSS}
 T {clamp} 4030 110 0 0 0.2 0.2 {}
+C {opin.sym} 4460 -880 0 0 {name=p9 lab=BG}
+C {opin.sym} 4460 -860 0 0 {name=p10 lab=BGB}
+T {Bias good} 4420 -760 0 0 0.3 0.3 {}
+T {BG rises once the replica's error branch NA carries 0.9 of NB's current, that is once the
+servo's output is near its own target, and falls below 0.7. PD forces it low.} 4420 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -600 0 0 {name=MH1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -630 0 1 {name=l300 lab=NA}
+C {lab_pin.sym} 4480 -600 0 0 {name=l301 lab=PD}
+C {lab_pin.sym} 4520 -570 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 4520 -600 0 1 {name=l303 lab=VSS}
+T {clamp} 4420 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -600 0 0 {name=MH2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 -630 0 1 {name=l304 lab=NB}
+C {lab_pin.sym} 4680 -600 0 0 {name=l305 lab=PD}
+C {lab_pin.sym} 4720 -570 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 4720 -600 0 1 {name=l307 lab=VSS}
+T {clamp} 4620 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -600 0 0 {name=MH3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 -630 0 1 {name=l308 lab=LB}
+C {lab_pin.sym} 4880 -600 0 0 {name=l309 lab=PD}
+C {lab_pin.sym} 4920 -570 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 4920 -600 0 1 {name=l311 lab=VSS}
+T {clamp} 4820 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -200 0 0 {name=MH4 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -230 0 1 {name=l312 lab=CMP}
+C {lab_pin.sym} 4480 -200 0 0 {name=l313 lab=NA}
+C {lab_pin.sym} 4520 -170 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 4520 -200 0 1 {name=l315 lab=VSS}
+T {copy of MNA} 4420 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -200 0 0 {name=MH5 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 -230 0 1 {name=l316 lab=NBP}
+C {lab_pin.sym} 4680 -200 0 0 {name=l317 lab=NB}
+C {lab_pin.sym} 4720 -170 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} 4720 -200 0 1 {name=l319 lab=VSS}
+T {copy of MNB} 4620 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 200 0 0 {name=MH6 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 170 0 1 {name=l320 lab=VDD}
+C {lab_pin.sym} 4680 200 0 0 {name=l321 lab=NBP}
+C {lab_pin.sym} 4720 230 0 1 {name=l322 lab=NBP}
+C {lab_pin.sym} 4720 200 0 1 {name=l323 lab=VDD}
+T {diode, 10 units} 4620 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 200 0 0 {name=MH7 l=4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 170 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 4480 200 0 0 {name=l325 lab=NBP}
+C {lab_pin.sym} 4520 230 0 1 {name=l326 lab=CMP}
+C {lab_pin.sym} 4520 200 0 1 {name=l327 lab=VDD}
+T {7 units, falls back below 0.7} 4420 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 200 0 0 {name=MH8 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 170 0 1 {name=l328 lab=VDD}
+C {lab_pin.sym} 4880 200 0 0 {name=l329 lab=NBP}
+C {lab_pin.sym} 4920 230 0 1 {name=l330 lab=HYS}
+C {lab_pin.sym} 4920 200 0 1 {name=l331 lab=VDD}
+T {2 units more while BG is low} 4820 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 400 0 0 {name=MH9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 370 0 1 {name=l332 lab=HYS}
+C {lab_pin.sym} 4880 400 0 0 {name=l333 lab=BG}
+C {lab_pin.sym} 4920 430 0 1 {name=l334 lab=CMP}
+C {lab_pin.sym} 4920 400 0 1 {name=l335 lab=VDD}
+T {hysteresis switch} 4820 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 200 0 0 {name=MH10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5120 170 0 1 {name=l336 lab=VDD}
+C {lab_pin.sym} 5080 200 0 0 {name=l337 lab=PDB}
+C {lab_pin.sym} 5120 230 0 1 {name=l338 lab=NBP}
+C {lab_pin.sym} 5120 200 0 1 {name=l339 lab=VDD}
+T {clamp} 5020 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 200 0 0 {name=MH11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 170 0 1 {name=l340 lab=VDD}
+C {lab_pin.sym} 5280 200 0 0 {name=l341 lab=PDB}
+C {lab_pin.sym} 5320 230 0 1 {name=l342 lab=CMP}
+C {lab_pin.sym} 5320 200 0 1 {name=l343 lab=VDD}
+T {clamp} 5220 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 200 0 0 {name=MH12 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 170 0 1 {name=l344 lab=VDD}
+C {lab_pin.sym} 5480 200 0 0 {name=l345 lab=CMP}
+C {lab_pin.sym} 5520 230 0 1 {name=l346 lab=NOR1}
+C {lab_pin.sym} 5520 200 0 1 {name=l347 lab=VDD}
+T {NOR of CMP and PD} 5420 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 400 0 0 {name=MH13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 370 0 1 {name=l348 lab=NOR1}
+C {lab_pin.sym} 5480 400 0 0 {name=l349 lab=PD}
+C {lab_pin.sym} 5520 430 0 1 {name=l350 lab=BGI}
+C {lab_pin.sym} 5520 400 0 1 {name=l351 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 600 0 0 {name=MH14 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5520 570 0 1 {name=l352 lab=BGI}
+C {lab_pin.sym} 5480 600 0 0 {name=l353 lab=CMP}
+C {lab_pin.sym} 5520 630 0 1 {name=l354 lab=VSS}
+C {lab_pin.sym} 5520 600 0 1 {name=l355 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 600 0 0 {name=MH15 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 570 0 1 {name=l356 lab=BGI}
+C {lab_pin.sym} 5680 600 0 0 {name=l357 lab=PD}
+C {lab_pin.sym} 5720 630 0 1 {name=l358 lab=VSS}
+C {lab_pin.sym} 5720 600 0 1 {name=l359 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5900 200 0 0 {name=MH16 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5920 170 0 1 {name=l360 lab=VDD}
+C {lab_pin.sym} 5880 200 0 0 {name=l361 lab=BGI}
+C {lab_pin.sym} 5920 230 0 1 {name=l362 lab=BGB}
+C {lab_pin.sym} 5920 200 0 1 {name=l363 lab=VDD}
+T {drivers of the hold gates} 5820 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 600 0 0 {name=MH17 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5920 570 0 1 {name=l364 lab=BGB}
+C {lab_pin.sym} 5880 600 0 0 {name=l365 lab=BGI}
+C {lab_pin.sym} 5920 630 0 1 {name=l366 lab=VSS}
+C {lab_pin.sym} 5920 600 0 1 {name=l367 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6100 200 0 0 {name=MH18 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6120 170 0 1 {name=l368 lab=VDD}
+C {lab_pin.sym} 6080 200 0 0 {name=l369 lab=BGB}
+C {lab_pin.sym} 6120 230 0 1 {name=l370 lab=BG}
+C {lab_pin.sym} 6120 200 0 1 {name=l371 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 600 0 0 {name=MH19 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6120 570 0 1 {name=l372 lab=BG}
+C {lab_pin.sym} 6080 600 0 0 {name=l373 lab=BGB}
+C {lab_pin.sym} 6120 630 0 1 {name=l374 lab=VSS}
+C {lab_pin.sym} 6120 600 0 1 {name=l375 lab=VSS}

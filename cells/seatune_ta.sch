@@ -198,24 +198,24 @@ C {lab_pin.sym} 620 -450 0 1 {name=l228 lab=VDD}
 T {diode-side cascode, P1 tracks PC} 650 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MSON l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l229 lab=INP}
-C {lab_pin.sym} 1980 300 0 0 {name=l230 lab=PD}
-C {lab_pin.sym} 2020 330 0 1 {name=l231 lab=INN}
+C {lab_pin.sym} 1980 300 0 0 {name=l230 lab=BGB}
+C {lab_pin.sym} 2020 330 0 1 {name=l231 lab=LVL}
 C {lab_pin.sym} 2020 300 0 1 {name=l232 lab=VSS}
-T {O to VIN in power-down, so the TA wakes balanced} 2050 290 0 0 0.2 0.2 {}
+T {O to the level until bias is good} 2050 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MSOP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 270 0 1 {name=l233 lab=INN}
-C {lab_pin.sym} 2180 300 0 0 {name=l234 lab=PDB}
+C {lab_pin.sym} 2220 270 0 1 {name=l233 lab=LVL}
+C {lab_pin.sym} 2180 300 0 0 {name=l234 lab=BG}
 C {lab_pin.sym} 2220 330 0 1 {name=l235 lab=INP}
 C {lab_pin.sym} 2220 300 0 1 {name=l236 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 450 0 0 {name=MSXN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 420 0 1 {name=l237 lab=ZC}
-C {lab_pin.sym} 1980 450 0 0 {name=l238 lab=PD}
-C {lab_pin.sym} 2020 480 0 1 {name=l239 lab=INN}
+C {lab_pin.sym} 1980 450 0 0 {name=l238 lab=BGB}
+C {lab_pin.sym} 2020 480 0 1 {name=l239 lab=LVL}
 C {lab_pin.sym} 2020 450 0 1 {name=l240 lab=VSS}
-T {X to VIN in power-down, so VOUT wakes at its level} 2050 440 0 0 0.2 0.2 {}
+T {X to the level until bias is good} 2050 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 450 0 0 {name=MSXP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 420 0 1 {name=l241 lab=INN}
-C {lab_pin.sym} 2180 450 0 0 {name=l242 lab=PDB}
+C {lab_pin.sym} 2220 420 0 1 {name=l241 lab=LVL}
+C {lab_pin.sym} 2180 450 0 0 {name=l242 lab=BG}
 C {lab_pin.sym} 2220 480 0 1 {name=l243 lab=ZC}
 C {lab_pin.sym} 2220 450 0 1 {name=l244 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -50 0 0 {name=MT4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -241,3 +241,6 @@ C {lab_pin.sym} 1480 -350 0 0 {name=l258 lab=VNC}
 C {lab_pin.sym} 1520 -320 0 1 {name=l259 lab=N3S}
 C {lab_pin.sym} 1520 -350 0 1 {name=l260 lab=VSS}
 T {diode-side cascode, N3S tracks NC} 1550 -360 0 0 0.2 0.2 {}
+C {ipin.sym} 3100 -640 0 0 {name=p9 lab=LVL}
+C {ipin.sym} 3100 -610 0 0 {name=p10 lab=BG}
+C {ipin.sym} 3100 -580 0 0 {name=p11 lab=BGB}

@@ -16,10 +16,10 @@ set ports {VDD VSS Y X Z IRX PD PDB}
 set rows {
     {{XMR2 XMR4}}
     {{XMR3 XMR1}}
-    {{XMC1 XMC2 XMB4} {XMB3} {dummy:XM3A XM3A} {XM2} {XM3B dummy:XM3B} {XMR7}}
+    {{XMC1 XMC2 XMB4 XMH2} {XMB3} {dummy:XM3A XM3A} {XM2} {XM3B dummy:XM3B} {XMR7}}
     {{dummy:XM4A XM4A} {XM1} {XM4B dummy:XM4B}}
     {{XMN5Z XMN5 XMC4} {XMP3ZC XMP3Z XMP3 XMP2D XMC7} {XMN1D XMC3 XMN4 XMN4Z XMN4ZC} {XMP6 XMP6Z XMP6ZC XMC8}}
-    {{XMC5 XMR5 XMR6 XMR8 XMB1 XMC6} {XMB2}}
+    {{XMC5 XMR5 XMR6 XMR8 XMB1 XMC6 XMH1} {XMB2}}
 }
 
 # ---- isolated wells ------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] core.tcl]
 
-set ports {VDD VSS INP INN ZC ITA PD PDB}
+set ports {VDD VSS INP INN ZC ITA PD PDB LVL BG BGB}
 
 # ---- placement, bottom row first ---------------------------------------------
 # The tail pair sits about XMT3 and XMT4 and the input pairs are interleaved A B B A,

@@ -77,7 +77,7 @@ def sweeps_deck(header, netlist, op):
               model.source("vta_inn", "ta_inn", ap["vin"]),
               model.source("vta_zc", "ta_zc", ap["x"]),
               model.source("vta_ita", "ta_ita", ap["ita"]),
-              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb seatune_ta"]
+              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb ta_inn pdb pd seatune_ta"]
 
     # CCII with X open, Y swept
     lines += [model.source("vcy_y", "cy_y", ap["vin"]),
@@ -106,7 +106,7 @@ def sweeps_deck(header, netlist, op):
     # Buffer as a follower
     lines += [model.source("vbf_inp", "bf_inp", ap["x"]),
               model.source("vbf_ib", "bf_ib", ap["ibuf"]),
-              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf"]
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb bf_inp pdb pd seatune_buf"]
 
     # Capacitor, read at one AC point
     lines += [model.source("vcp", "cp_top", ap["o"], 1), "xcp cp_top 0 seatune_cap"]

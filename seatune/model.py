@@ -327,7 +327,7 @@ def blocks_deck(header, netlist, root, op, loads):
     # TA: INP on O, INN on VIN, ZC on X
     lines += [source("vta_inp", "ta_inp", ap["o"]), source("vta_inn", "ta_inn", ap["vin"]),
               source("vta_zc", "ta_zc", ap["x"]), bias("vta_ita", "ta_ita", ap["ita"], loads["ita"]),
-              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb seatune_ta"]
+              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb ta_inn pdb pd seatune_ta"]
     forward += ["vta_inp"]
     reverse += ["vta_zc"]
     outputs += ["i(vta_zc)", "i(vta_inp)"]
@@ -335,7 +335,7 @@ def blocks_deck(header, netlist, root, op, loads):
     # A second TA driven at INN, whose path to ZC runs through other mirrors
     lines += [source("vtn_inp", "tn_inp", ap["o"]), source("vtn_inn", "tn_inn", ap["vin"]),
               source("vtn_zc", "tn_zc", ap["x"]), bias("vtn_ita", "tn_ita", ap["ita"], loads["ita"]),
-              "xtn vdd 0 tn_inp tn_inn tn_zc tn_ita pd pdb seatune_ta"]
+              "xtn vdd 0 tn_inp tn_inn tn_zc tn_ita pd pdb tn_inn pdb pd seatune_ta"]
     forward += ["vtn_inn"]
     outputs += ["i(vtn_zc)"]
 
@@ -367,7 +367,7 @@ def blocks_deck(header, netlist, root, op, loads):
     # Buffer: a follower on X into its load
     lines += [source("vbf_inp", "bf_inp", ap["x"]),
               bias("vbf_ib", "bf_ib", ap["ibuf"], loads["ibuf"]),
-              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb bf_inp pdb pd seatune_buf",
               f"cbf_load bf_out 0 {C_LOAD + loads['vout']:.6g}"]
     forward += ["vbf_inp"]
     outputs += ["v(bf_out)", "i(vbf_inp)"]
@@ -405,7 +405,7 @@ def noise_deck(header, netlist, root, op, loads):
     # TA
     lines += [source("vta_inp", "ta_inp", ap["o"], 1), source("vta_inn", "ta_inn", ap["vin"]),
               source("vta_zc", "ta_zc", ap["x"]), source("vta_ita", "ta_ita", ap["ita"]),
-              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb seatune_ta",
+              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb ta_inn pdb pd seatune_ta",
               "hta nta 0 vta_zc 1"]
     # CCII, x open as in the section
     lines += [source("vcc_y", "cc_y", ap["vin"], 1), source("vcc_z", "cc_z", ap["z"]),
@@ -421,12 +421,12 @@ def noise_deck(header, netlist, root, op, loads):
               source("vbout", "bout", ap["o"], 1),
               "xbbias vdd 0 biref bigm bb0 bb1 bb2 blp bpd bita birx bisetb bz bibuf birefo"
               " bpdo bpdbo bbo0 bbo1 bbo2 seatune_bias",
-              "xbref vdd 0 birefo bigm btg btg bpdo bpdbo seatune_ref",
+              "xbref vdd 0 birefo bigm btg btg bpdo bpdbo bbg bbgb seatune_ref",
               "xbamp vdd 0 bz bout bisetb bbo0 bbo1 bbo2 bpdo bpdbo seatune_camp",
               "hbo nbo 0 vbout 1"]
     # Buffer
     lines += [source("vbf_inp", "bf_inp", ap["x"], 1), source("vbf_ib", "bf_ib", ap["ibuf"]),
-              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb seatune_buf",
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb bf_inp pdb pd seatune_buf",
               f"cbf_load bf_out 0 {C_LOAD + loads['vout']:.6g}"]
     runs = [("nt", "v(nta)", "vta_inp"), ("nx", "v(cc_x)", "vcc_y"), ("nz", "v(ncz)", "vcc_y"),
             ("nb", "v(nbo)", "vbout"), ("buf", "v(bf_out)", "vbf_inp")]

@@ -1,7 +1,8 @@
 * ==============================================================================
 * seatune.spice  First-order all-pass and low-pass section macro
 * ==============================================================================
-* Hand-written. In power-down the TA's gates hold O and X at VIN.
+* Hand-written. In power-down and until BG rises, O, X and VOUT are held at
+* LVL, the DC level of VIN.
 
 .include seatune_vdcc.spice
 
@@ -11,12 +12,16 @@
 xbias VDD VSS IREF IGM B0 B1 B2 LP PD ITA IRX ISETB Z IBUF IREFO
 +     PDO PDBO BO0 BO1 BO2                            seatune_bias
 * The servo's error amplifier output and tail gate are one net here.
-xref  VDD VSS IREFO IGM TG TG PDO PDBO                seatune_ref
+xref  VDD VSS IREFO IGM TG TG PDO PDBO BG BGB        seatune_ref
 
 * ---- section -------------------------------------------------------------------
-xcore VDD VSS VIN X O Z ITA IRX ISETB BO0 BO1 BO2 PDO PDBO seatune_vdcc
+xcore VDD VSS VIN X O Z ITA IRX ISETB BO0 BO1 BO2 PDO PDBO LVL BG BGB
++     seatune_vdcc
 xcap  O VSS                                           seatune_cap
-xbuf  VDD VSS X VOUT VOUT IBUF PDO PDBO               seatune_buf
+xbuf  VDD VSS X VOUT VOUT IBUF PDO PDBO LVL BG BGB   seatune_buf
+
+* ---- hold level ------------------------------------------------------------------
+xlvl  VIN LVL VSS                                     seatune_level
 
 * ---- estimated wire loads --------------------------------------------------------
 cwita   ITA   VSS  20f
@@ -28,5 +33,8 @@ cwigm   IGM   VSS  20f
 cwpd    PDO   VSS  50f
 cwpdb   PDBO  VSS  50f
 cwfb    VOUT  VSS  30f
+cwlvl   LVL   VSS  20f
+cwbg    BG    VSS  30f
+cwbgb   BGB   VSS  30f
 
 .ends seatune

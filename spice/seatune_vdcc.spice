@@ -7,10 +7,10 @@
 * right sign sits in the CCII's second z mirrors. Z is a port because the
 * B amplifier's input bias current is fed into it from the bias bank.
 
-.subckt seatune_vdcc VDD VSS VIN X O Z ITA IRX ISETB B0 B1 B2 PD PDB
+.subckt seatune_vdcc VDD VSS VIN X O Z ITA IRX ISETB B0 B1 B2 PD PDB LVL BG BGB
 
 * ---- blocks ------------------------------------------------------------------
-xta   VDD VSS O VIN X ITA PD PDB                      seatune_ta
+xta   VDD VSS O VIN X ITA PD PDB LVL BG BGB           seatune_ta
 xccii VDD VSS VIN X Z IRX PD PDB                      seatune_ccii
 xcamp VDD VSS Z O ISETB B0 B1 B2 PD PDB               seatune_camp
 
