@@ -28,8 +28,8 @@ rpd    pds    pd    1k
 * ---- the macro's blocks, wired as in seatune, with the buffer loop opened -------------
 xbias  vdd 0 iref igm b0 b1 b2 lpin pd ita irx isetb z ibuf irefo
 +      pdo pdbo bo0 bo1 bo2                          seatune_bias
-xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb        seatune_ref
-xcore  vdd 0 vin x o z ita irx isetb bo0 bo1 bo2 pdo pdbo lvl bg bgb
+xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb rdyb   seatune_ref
+xcore  vdd 0 vin x o z ita irx isetb bo0 bo1 bo2 pdo pdbo lvl bg bgb rdyb
 +      seatune_vdcc
 xcap   o 0                                           seatune_cap
 xbuf   vdd 0 x fb vout ibuf pdo pdbo lvl bg bgb     seatune_buf

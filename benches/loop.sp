@@ -30,11 +30,11 @@ rpd    pds    pd    1k
 * ---- bias bank and servo as in the macro ---------------------------------------------
 xbias  vdd 0 iref igm b0 b1 b2 lpin pd ita irx isetb z ibuf irefo
 +      pdo pdbo bo0 bo1 bo2                          seatune_bias
-xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb        seatune_ref
+xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb rdyb   seatune_ref
 
 * ---- section with the loop broken at O ------------------------------------------------
 xta    vdd 0 tap vin x ita pdo pdbo lvl bg bgb      seatune_ta
-xccii  vdd 0 vin x z irx pdo pdbo                    seatune_ccii
+xccii  vdd 0 vin x z irx pdo pdbo rdyb               seatune_ccii
 xcamp  vdd 0 z o isetb bo0 bo1 bo2 pdo pdbo          seatune_camp
 xcap   o 0                                           seatune_cap
 xbuf   vdd 0 x vout vout ibuf pdo pdbo lvl bg bgb   seatune_buf

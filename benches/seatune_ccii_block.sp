@@ -29,7 +29,7 @@ vsig       sig       0         dc {vmid} ac 1
 rsig       sig       y         1k
 
 * ---- device under test -------------------------------------------------------
-xdut       vdd vss y x z irx pd pdb          seatune_ccii
+xdut       vdd vss y x z irx pd pdb rdyb     seatune_ccii
 
 * ---- loads -------------------------------------------------------------------
 * X sees the TA's output resistance and the buffer's input.

@@ -16,7 +16,7 @@ RPDB    pdb_drv pdb     1k
 IIN     0       iin     DC 10u
 
 * ---- device under test --------------------------------------------------------
-XREF    vdd 0 iin igm eao tg pd pdb bg bgb seatune_ref
+XREF    vdd 0 iin igm eao tg pd pdb bg bgb rdyb seatune_ref
 
 * Tian probe: VPROBE carries voltage injection, IPROBE current injection
 VPROBE  tg      eao     DC 0 AC 0

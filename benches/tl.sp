@@ -29,7 +29,7 @@ rpd    pds    pd    1k
 * ---- bias bank and servo as in the macro ---------------------------------------------
 xbias  vdd 0 iref igm b0 b1 b2 lpin pd ita irx isetb z ibuf irefo
 +      pdo pdbo bo0 bo1 bo2                          seatune_bias
-xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb        seatune_ref
+xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb rdyb   seatune_ref
 xbufb  vdd 0 mid mid mid ibuf pdo pdbo mid pdbo pdo seatune_buf
 vmid   mid    0     {vin_dc}
 
@@ -42,7 +42,7 @@ vzc    zc     0     {vin_dc}
 vy     y      0     dc {vin_dc} ac 0
 ix     0      x     dc 0 ac 0
 iz     0      z     dc 0 ac 0
-xccii  vdd 0 y x z irx pdo pdbo                      seatune_ccii
+xccii  vdd 0 y x z irx pdo pdbo rdyb                 seatune_ccii
 xcamp  vdd 0 z o isetb bo0 bo1 bo2 pdo pdbo          seatune_camp
 vo     o      0     {vin_dc}
 cwx    x      0     65f

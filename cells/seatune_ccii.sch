@@ -254,3 +254,11 @@ C {lab_pin.sym} 3480 -200 0 0 {name=l305 lab=PD}
 C {lab_pin.sym} 3520 -170 0 1 {name=l306 lab=VSS}
 C {lab_pin.sym} 3520 -200 0 1 {name=l307 lab=VSS}
 T {clamp, cascode off} 3420 -150 0 0 0.2 0.2 {}
+C {opin.sym} 3500 -900 0 0 {name=p9 lab=RDYB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -200 0 0 {name=MH3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -230 0 1 {name=l308 lab=RDYB}
+C {lab_pin.sym} 3680 -200 0 0 {name=l309 lab=VCN}
+C {lab_pin.sym} 3720 -170 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 3720 -200 0 1 {name=l311 lab=VSS}
+T {x stage ready: VCN is up once NB has settled, so the servo's
+bias-good waits for MR6 as well} 3620 -150 0 0 0.2 0.2 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 0 0 160 0 {}
-L 4 160 0 160 180 {}
-L 4 160 180 0 180 {}
-L 4 0 180 0 0 {}
+L 4 160 0 160 200 {}
+L 4 160 200 0 200 {}
+L 4 0 200 0 0 {}
 T {@symname} 40 -30 0 0 0.3 0.3 {}
-T {@name} 40 190 0 0 0.2 0.2 {}
+T {@name} 40 210 0 0 0.2 0.2 {}
 B 5 -22.5 17.5 -17.5 22.5 {name=VDD dir=inout}
 L 4 -20 20 0 20 {}
 T {VDD} 5 14 0 0 0.2 0.2 {}
@@ -37,3 +37,6 @@ T {PD} 5 134 0 0 0.2 0.2 {}
 B 5 -22.5 157.5 -17.5 162.5 {name=PDB dir=in}
 L 4 -20 160 0 160 {}
 T {PDB} 5 154 0 0 0.2 0.2 {}
+B 5 -22.5 177.5 -17.5 182.5 {name=RDYB dir=out}
+L 4 -20 180 0 180 {}
+T {RDYB} 5 174 0 0 0.2 0.2 {}

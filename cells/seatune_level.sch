@@ -10,8 +10,8 @@ seatune_level.sch  DC level of VIN for the hold gates
 C {iopin.sym} -380 -340 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -380 -310 0 0 {name=p2 lab=LVL}
 C {iopin.sym} -380 -280 0 0 {name=p3 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RH1 w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RH1 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=LVL}
-T {10 kOhm. With the 20 pF held on O it low-passes VIN at 0.8 MHz
+T {5 kOhm. With the 20 pF held on O it low-passes VIN at 1.6 MHz
 and brings O from a rail to the level within 1 us.} 40 -10 0 0 0.2 0.2 {}

@@ -335,7 +335,8 @@ C {opin.sym} 4460 -880 0 0 {name=p9 lab=BG}
 C {opin.sym} 4460 -860 0 0 {name=p10 lab=BGB}
 T {Bias good} 4420 -760 0 0 0.3 0.3 {}
 T {BG rises once the replica's error branch NA carries 0.9 of NB's current, that is once the
-servo's output is near its own target, and falls below 0.7. PD forces it low.} 4420 -720 0 0 0.2 0.2 {}
+servo's output is near its own target, and falls below 0.7. It also waits for the x stage
+(RDYB low), and PD forces it low.} 4420 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -600 0 0 {name=MH1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 -630 0 1 {name=l300 lab=NA}
 C {lab_pin.sym} 4480 -600 0 0 {name=l301 lab=PD}
@@ -407,11 +408,11 @@ C {lab_pin.sym} 5520 170 0 1 {name=l344 lab=VDD}
 C {lab_pin.sym} 5480 200 0 0 {name=l345 lab=CMP}
 C {lab_pin.sym} 5520 230 0 1 {name=l346 lab=NOR1}
 C {lab_pin.sym} 5520 200 0 1 {name=l347 lab=VDD}
-T {NOR of CMP and PD} 5420 250 0 0 0.2 0.2 {}
+T {NOR of CMP, PD and RDYB} 5420 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 400 0 0 {name=MH13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5520 370 0 1 {name=l348 lab=NOR1}
 C {lab_pin.sym} 5480 400 0 0 {name=l349 lab=PD}
-C {lab_pin.sym} 5520 430 0 1 {name=l350 lab=BGI}
+C {lab_pin.sym} 5520 430 0 1 {name=l350 lab=NOR2}
 C {lab_pin.sym} 5520 400 0 1 {name=l351 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5500 600 0 0 {name=MH14 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5520 570 0 1 {name=l352 lab=BGI}
@@ -444,3 +445,31 @@ C {lab_pin.sym} 6120 570 0 1 {name=l372 lab=BG}
 C {lab_pin.sym} 6080 600 0 0 {name=l373 lab=BGB}
 C {lab_pin.sym} 6120 630 0 1 {name=l374 lab=VSS}
 C {lab_pin.sym} 6120 600 0 1 {name=l375 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 6400 -600 0 0 {name=CH1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6400 -630 0 1 {name=l376 lab=X}
+C {lab_pin.sym} 6400 -570 0 1 {name=l377 lab=VSS}
+T {0.6 pF. MW's channel charge at the PD edges would otherwise kick X about
+0.8 V past the rails.} 6440 -610 0 0 0.2 0.2 {}
+C {ipin.sym} 4460 -840 0 0 {name=p11 lab=RDYB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 800 0 0 {name=MH20 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 770 0 1 {name=l378 lab=NOR2}
+C {lab_pin.sym} 5480 800 0 0 {name=l379 lab=RDYB}
+C {lab_pin.sym} 5520 830 0 1 {name=l380 lab=BGI}
+C {lab_pin.sym} 5520 800 0 1 {name=l381 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5700 800 0 0 {name=MH21 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 770 0 1 {name=l382 lab=BGI}
+C {lab_pin.sym} 5680 800 0 0 {name=l383 lab=RDYB}
+C {lab_pin.sym} 5720 830 0 1 {name=l384 lab=VSS}
+C {lab_pin.sym} 5720 800 0 1 {name=l385 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 200 0 0 {name=MH22 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6420 170 0 1 {name=l386 lab=VDD}
+C {lab_pin.sym} 6380 200 0 0 {name=l387 lab=PB}
+C {lab_pin.sym} 6420 230 0 1 {name=l388 lab=RDYB}
+C {lab_pin.sym} 6420 200 0 1 {name=l389 lab=VDD}
+T {RDYB pull-up, 0.6 uA} 6320 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6600 200 0 0 {name=MH23 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 170 0 1 {name=l390 lab=VDD}
+C {lab_pin.sym} 6580 200 0 0 {name=l391 lab=PDB}
+C {lab_pin.sym} 6620 230 0 1 {name=l392 lab=RDYB}
+C {lab_pin.sym} 6620 200 0 1 {name=l393 lab=VDD}
+T {clamp} 6520 250 0 0 0.2 0.2 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 0 0 160 0 {}
-L 4 160 0 160 220 {}
-L 4 160 220 0 220 {}
-L 4 0 220 0 0 {}
+L 4 160 0 160 240 {}
+L 4 160 240 0 240 {}
+L 4 0 240 0 0 {}
 T {@symname} 40 -30 0 0 0.3 0.3 {}
-T {@name} 40 230 0 0 0.2 0.2 {}
+T {@name} 40 250 0 0 0.2 0.2 {}
 B 5 -22.5 17.5 -17.5 22.5 {name=VDD dir=inout}
 L 4 -20 20 0 20 {}
 T {VDD} 5 14 0 0 0.2 0.2 {}
@@ -43,3 +43,6 @@ T {BG} 5 174 0 0 0.2 0.2 {}
 B 5 -22.5 197.5 -17.5 202.5 {name=BGB dir=out}
 L 4 -20 200 0 200 {}
 T {BGB} 5 194 0 0 0.2 0.2 {}
+B 5 -22.5 217.5 -17.5 222.5 {name=RDYB dir=in}
+L 4 -20 220 0 220 {}
+T {RDYB} 5 214 0 0 0.2 0.2 {}

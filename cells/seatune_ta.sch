@@ -196,13 +196,13 @@ C {lab_pin.sym} 580 -450 0 0 {name=l226 lab=VPC}
 C {lab_pin.sym} 620 -420 0 1 {name=l227 lab=N1}
 C {lab_pin.sym} 620 -450 0 1 {name=l228 lab=VDD}
 T {diode-side cascode, P1 tracks PC} 650 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MSON l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MSON l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l229 lab=INP}
 C {lab_pin.sym} 1980 300 0 0 {name=l230 lab=BGB}
 C {lab_pin.sym} 2020 330 0 1 {name=l231 lab=LVL}
 C {lab_pin.sym} 2020 300 0 1 {name=l232 lab=VSS}
-T {O to the level until bias is good} 2050 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MSOP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {O to the level until bias is good, 8 um so the 20 pF settles within 1 us} 2050 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MSOP l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 1 {name=l233 lab=LVL}
 C {lab_pin.sym} 2180 300 0 0 {name=l234 lab=BG}
 C {lab_pin.sym} 2220 330 0 1 {name=l235 lab=INP}

@@ -4,7 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] core.tcl]
 
-set ports {VDD VSS Y X Z IRX PD PDB}
+set ports {VDD VSS Y X Z IRX PD PDB RDYB}
 
 # ---- placement, bottom row first ---------------------------------------------
 # A braced group shares a well, and an NMOS group with its body off VSS gets
@@ -16,7 +16,7 @@ set ports {VDD VSS Y X Z IRX PD PDB}
 set rows {
     {{XMR2 XMR4}}
     {{XMR3 XMR1}}
-    {{XMC1 XMC2 XMB4 XMH2} {XMB3} {dummy:XM3A XM3A} {XM2} {XM3B dummy:XM3B} {XMR7}}
+    {{XMC1 XMC2 XMB4 XMH2 XMH3} {XMB3} {dummy:XM3A XM3A} {XM2} {XM3B dummy:XM3B} {XMR7}}
     {{dummy:XM4A XM4A} {XM1} {XM4B dummy:XM4B}}
     {{XMN5Z XMN5 XMC4} {XMP3ZC XMP3Z XMP3 XMP2D XMC7} {XMN1D XMC3 XMN4 XMN4Z XMN4ZC} {XMP6 XMP6Z XMP6ZC XMC8}}
     {{XMC5 XMR5 XMR6 XMR8 XMB1 XMC6 XMH1} {XMB2}}

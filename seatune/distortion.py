@@ -83,14 +83,14 @@ def sweeps_deck(header, netlist, op):
     lines += [model.source("vcy_y", "cy_y", ap["vin"]),
               model.source("vcy_z", "cy_z", ap["z"]),
               model.source("vcy_irx", "cy_irx", ap["irx"]),
-              "xcy vdd 0 cy_y cy_x cy_z cy_irx pd pdb seatune_ccii"]
+              "xcy vdd 0 cy_y cy_x cy_z cy_irx pd pdb cy_rdyb seatune_ccii"]
 
     # CCII with a current forced into X
     lines += [model.source("vcx_y", "cx_y", ap["vin"]),
               "icx_x        0          cx_x dc 0",
               model.source("vcx_z", "cx_z", ap["z"]),
               model.source("vcx_irx", "cx_irx", ap["irx"]),
-              "xcx vdd 0 cx_y cx_x cx_z cx_irx pd pdb seatune_ccii"]
+              "xcx vdd 0 cx_y cx_x cx_z cx_irx pd pdb cx_rdyb seatune_ccii"]
 
     # B amplifier at every code, IN fed by a current source and OUT held
     for code in CODES:

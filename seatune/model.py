@@ -345,7 +345,7 @@ def blocks_deck(header, netlist, root, op, loads):
                   source(f"v{state}_x", f"{state}_x", o["x"]),
                   source(f"v{state}_z", f"{state}_z", o["z"]),
                   bias(f"v{state}_irx", f"{state}_irx", o["irx"], loads["irx"]),
-                  f"x{state} vdd 0 {state}_y {state}_x {state}_z {state}_irx pd pdb seatune_ccii"]
+                  f"x{state} vdd 0 {state}_y {state}_x {state}_z {state}_irx pd pdb {state}_rdyb seatune_ccii"]
         forward += [f"v{state}_y"]
         reverse += [f"v{state}_x"]
         zrun += [f"v{state}_z"]
@@ -410,7 +410,7 @@ def noise_deck(header, netlist, root, op, loads):
     # CCII, x open as in the section
     lines += [source("vcc_y", "cc_y", ap["vin"], 1), source("vcc_z", "cc_z", ap["z"]),
               source("vcc_irx", "cc_irx", ap["irx"]),
-              "xcc vdd 0 cc_y cc_x cc_z cc_irx pd pdb seatune_ccii",
+              "xcc vdd 0 cc_y cc_x cc_z cc_irx pd pdb cc_rdyb seatune_ccii",
               "hcc ncz 0 vcc_z 1"]
     # B amplifier at code 2 with its bias bank; the bank's other outputs are held
     lines += ["vbrefs brefs 0 {vdd}", "ibref brefs biref 10u", "rbref brefs biref 10meg",
@@ -421,7 +421,7 @@ def noise_deck(header, netlist, root, op, loads):
               source("vbout", "bout", ap["o"], 1),
               "xbbias vdd 0 biref bigm bb0 bb1 bb2 blp bpd bita birx bisetb bz bibuf birefo"
               " bpdo bpdbo bbo0 bbo1 bbo2 seatune_bias",
-              "xbref vdd 0 birefo bigm btg btg bpdo bpdbo bbg bbgb seatune_ref",
+              "xbref vdd 0 birefo bigm btg btg bpdo bpdbo bbg bbgb brdyb seatune_ref",
               "xbamp vdd 0 bz bout bisetb bbo0 bbo1 bbo2 bpdo bpdbo seatune_camp",
               "hbo nbo 0 vbout 1"]
     # Buffer

@@ -12,10 +12,10 @@
 xbias VDD VSS IREF IGM B0 B1 B2 LP PD ITA IRX ISETB Z IBUF IREFO
 +     PDO PDBO BO0 BO1 BO2                            seatune_bias
 * The servo's error amplifier output and tail gate are one net here.
-xref  VDD VSS IREFO IGM TG TG PDO PDBO BG BGB        seatune_ref
+xref  VDD VSS IREFO IGM TG TG PDO PDBO BG BGB RDYB   seatune_ref
 
 * ---- section -------------------------------------------------------------------
-xcore VDD VSS VIN X O Z ITA IRX ISETB BO0 BO1 BO2 PDO PDBO LVL BG BGB
+xcore VDD VSS VIN X O Z ITA IRX ISETB BO0 BO1 BO2 PDO PDBO LVL BG BGB RDYB
 +     seatune_vdcc
 xcap  O VSS                                           seatune_cap
 xbuf  VDD VSS X VOUT VOUT IBUF PDO PDBO LVL BG BGB   seatune_buf

@@ -8,10 +8,11 @@
 * B amplifier's input bias current is fed into it from the bias bank.
 
 .subckt seatune_vdcc VDD VSS VIN X O Z ITA IRX ISETB B0 B1 B2 PD PDB LVL BG BGB
++     RDYB
 
 * ---- blocks ------------------------------------------------------------------
 xta   VDD VSS O VIN X ITA PD PDB LVL BG BGB           seatune_ta
-xccii VDD VSS VIN X Z IRX PD PDB                      seatune_ccii
+xccii VDD VSS VIN X Z IRX PD PDB RDYB                 seatune_ccii
 xcamp VDD VSS Z O ISETB B0 B1 B2 PD PDB               seatune_camp
 
 * ---- estimated wire loads --------------------------------------------------------
