@@ -406,14 +406,15 @@ T {clamp} 5220 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 200 0 0 {name=MH12 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5520 170 0 1 {name=l344 lab=VDD}
 C {lab_pin.sym} 5480 200 0 0 {name=l345 lab=CMP}
-C {lab_pin.sym} 5520 230 0 1 {name=l346 lab=NOR1}
+C {lab_pin.sym} 5520 230 0 1 {name=l346 lab=BGI}
 C {lab_pin.sym} 5520 200 0 1 {name=l347 lab=VDD}
-T {NOR of CMP, PD and RDYB} 5420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5500 400 0 0 {name=MH13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5520 370 0 1 {name=l348 lab=NOR1}
-C {lab_pin.sym} 5480 400 0 0 {name=l349 lab=PD}
-C {lab_pin.sym} 5520 430 0 1 {name=l350 lab=NOR2}
+T {inverters only, since a stacked gate's inner node is kicked past the rails at the PD edges} 5420 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 400 0 0 {name=MH13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 370 0 1 {name=l348 lab=VDD}
+C {lab_pin.sym} 5480 400 0 0 {name=l349 lab=RDY}
+C {lab_pin.sym} 5520 430 0 1 {name=l350 lab=CMP}
 C {lab_pin.sym} 5520 400 0 1 {name=l351 lab=VDD}
+T {holds CMP high until the x stage is ready} 5420 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5500 600 0 0 {name=MH14 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5520 570 0 1 {name=l352 lab=BGI}
 C {lab_pin.sym} 5480 600 0 0 {name=l353 lab=CMP}
@@ -452,12 +453,12 @@ T {0.6 pF. MW's channel charge at the PD edges would otherwise kick X about
 0.8 V past the rails.} 6440 -610 0 0 0.2 0.2 {}
 C {ipin.sym} 4460 -840 0 0 {name=p11 lab=RDYB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 800 0 0 {name=MH20 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5520 770 0 1 {name=l378 lab=NOR2}
+C {lab_pin.sym} 5520 770 0 1 {name=l378 lab=VDD}
 C {lab_pin.sym} 5480 800 0 0 {name=l379 lab=RDYB}
-C {lab_pin.sym} 5520 830 0 1 {name=l380 lab=BGI}
+C {lab_pin.sym} 5520 830 0 1 {name=l380 lab=RDY}
 C {lab_pin.sym} 5520 800 0 1 {name=l381 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5700 800 0 0 {name=MH21 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 770 0 1 {name=l382 lab=BGI}
+C {lab_pin.sym} 5720 770 0 1 {name=l382 lab=RDY}
 C {lab_pin.sym} 5680 800 0 0 {name=l383 lab=RDYB}
 C {lab_pin.sym} 5720 830 0 1 {name=l384 lab=VSS}
 C {lab_pin.sym} 5720 800 0 1 {name=l385 lab=VSS}
