@@ -262,16 +262,3 @@ C {lab_pin.sym} 3720 -170 0 1 {name=l310 lab=VSS}
 C {lab_pin.sym} 3720 -200 0 1 {name=l311 lab=VSS}
 T {x stage ready: VCN is up once NB has settled, so the servo's
 bias-good waits for MR6 as well} 3620 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -600 0 0 {name=MH4 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 -630 0 1 {name=l312 lab=VDD}
-C {lab_pin.sym} 3880 -600 0 0 {name=l313 lab=PDB}
-C {lab_pin.sym} 3920 -570 0 1 {name=l314 lab=N2UP}
-C {lab_pin.sym} 3920 -600 0 1 {name=l315 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -400 0 0 {name=MH5 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 -430 0 1 {name=l316 lab=N2UP}
-C {lab_pin.sym} 3880 -400 0 0 {name=l317 lab=RDYB}
-C {lab_pin.sym} 3920 -370 0 1 {name=l318 lab=N2}
-C {lab_pin.sym} 3920 -400 0 1 {name=l319 lab=VSS}
-T {While awake and not ready, MH4 and MH5 hold N2 above X and feed MR3 from VDD,
-so the output PMOS stays off until MR6 sources N1 (N2 would otherwise lead by
-NB's settling, 40 ns at ff_cold, and drag X down)} 3820 -350 0 0 0.2 0.2 {}
