@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 0 0 160 0 {}
-L 4 160 0 160 200 {}
-L 4 160 200 0 200 {}
-L 4 0 200 0 0 {}
+L 4 160 0 160 260 {}
+L 4 160 260 0 260 {}
+L 4 0 260 0 0 {}
 T {@symname} 40 -30 0 0 0.3 0.3 {}
-T {@name} 40 210 0 0 0.2 0.2 {}
+T {@name} 40 270 0 0 0.2 0.2 {}
 B 5 -22.5 17.5 -17.5 22.5 {name=VDD dir=inout}
 L 4 -20 20 0 20 {}
 T {VDD} 5 14 0 0 0.2 0.2 {}
@@ -40,3 +40,12 @@ T {PDB} 5 154 0 0 0.2 0.2 {}
 B 5 -22.5 177.5 -17.5 182.5 {name=IRX dir=in}
 L 4 -20 180 0 180 {}
 T {IRX} 5 174 0 0 0.2 0.2 {}
+B 5 -22.5 197.5 -17.5 202.5 {name=LVL dir=in}
+L 4 -20 200 0 200 {}
+T {LVL} 5 194 0 0 0.2 0.2 {}
+B 5 -22.5 217.5 -17.5 222.5 {name=BG dir=in}
+L 4 -20 220 0 220 {}
+T {BG} 5 214 0 0 0.2 0.2 {}
+B 5 -22.5 237.5 -17.5 242.5 {name=BGB dir=in}
+L 4 -20 240 0 240 {}
+T {BGB} 5 234 0 0 0.2 0.2 {}

@@ -77,20 +77,20 @@ def sweeps_deck(header, netlist, op):
               model.source("vta_inn", "ta_inn", ap["vin"]),
               model.source("vta_zc", "ta_zc", ap["x"]),
               model.source("vta_ita", "ta_ita", ap["ita"]),
-              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb seatune_ta"]
+              "xta vdd 0 ta_inp ta_inn ta_zc ta_ita pd pdb ta_inn pdb pd seatune_ta"]
 
     # CCII with X open, Y swept
     lines += [model.source("vcy_y", "cy_y", ap["vin"]),
               model.source("vcy_z", "cy_z", ap["z"]),
               model.source("vcy_irx", "cy_irx", ap["irx"]),
-              "xcy vdd 0 cy_y cy_x cy_z cy_irx pd pdb seatune_ccii"]
+              "xcy vdd 0 cy_y cy_x cy_z cy_irx pd pdb cy_rdyb seatune_ccii"]
 
     # CCII with a current forced into X
     lines += [model.source("vcx_y", "cx_y", ap["vin"]),
               "icx_x        0          cx_x dc 0",
               model.source("vcx_z", "cx_z", ap["z"]),
               model.source("vcx_irx", "cx_irx", ap["irx"]),
-              "xcx vdd 0 cx_y cx_x cx_z cx_irx pd pdb seatune_ccii"]
+              "xcx vdd 0 cx_y cx_x cx_z cx_irx pd pdb cx_rdyb seatune_ccii"]
 
     # B amplifier at every code, IN fed by a current source and OUT held
     for code in CODES:
@@ -106,7 +106,7 @@ def sweeps_deck(header, netlist, op):
     # Buffer as a follower
     lines += [model.source("vbf_inp", "bf_inp", ap["x"]),
               model.source("vbf_ib", "bf_ib", ap["ibuf"]),
-              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb cx_irx seatune_buf"]
+              "xbf vdd 0 bf_inp bf_out bf_out bf_ib pd pdb cx_irx bf_inp pdb pd seatune_buf"]
 
     # Capacitor, read at one AC point
     lines += [model.source("vcp", "cp_top", ap["o"], 1), "xcp cp_top 0 seatune_cap"]
