@@ -335,8 +335,8 @@ C {opin.sym} 4460 -880 0 0 {name=p9 lab=BG}
 C {opin.sym} 4460 -860 0 0 {name=p10 lab=BGB}
 T {Bias good} 4420 -760 0 0 0.3 0.3 {}
 T {BG rises once the replica's error branch NA carries 0.9 of NB's current, that is once the
-servo's output is near its own target. A Schmitt trigger on CMP gives the hysteresis, because a
-current fed back from BG into CMP left the awake operating point without convergence. BG also
+servo's output is near its own target. It has no hysteresis: a current fed back from BG into CMP,
+and a Schmitt trigger on CMP, each left the awake operating point without convergence. BG also
 waits for the x stage (RDYB low), and PD forces it low.} 4420 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -600 0 0 {name=MH1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 -630 0 1 {name=l300 lab=NA}
@@ -395,9 +395,9 @@ T {clamp} 5220 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 200 0 0 {name=MH12 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5520 170 0 1 {name=l344 lab=VDD}
 C {lab_pin.sym} 5480 200 0 0 {name=l345 lab=CMP}
-C {lab_pin.sym} 5520 230 0 1 {name=l346 lab=SCHP}
+C {lab_pin.sym} 5520 230 0 1 {name=l346 lab=BGI}
 C {lab_pin.sym} 5520 200 0 1 {name=l347 lab=VDD}
-T {Schmitt trigger, CMP to BGI; no other stacked gate, since an inner node is kicked past the rails at the PD edges} 5420 250 0 0 0.2 0.2 {}
+T {inverters only, since a stacked gate's inner node is kicked past the rails at the PD edges} 5420 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 400 0 0 {name=MH13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5520 370 0 1 {name=l348 lab=VDD}
 C {lab_pin.sym} 5480 400 0 0 {name=l349 lab=RDY}
@@ -405,7 +405,7 @@ C {lab_pin.sym} 5520 430 0 1 {name=l350 lab=CMP}
 C {lab_pin.sym} 5520 400 0 1 {name=l351 lab=VDD}
 T {holds CMP high until the x stage is ready} 5420 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5500 600 0 0 {name=MH14 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5520 570 0 1 {name=l352 lab=SCHN}
+C {lab_pin.sym} 5520 570 0 1 {name=l352 lab=BGI}
 C {lab_pin.sym} 5480 600 0 0 {name=l353 lab=CMP}
 C {lab_pin.sym} 5520 630 0 1 {name=l354 lab=VSS}
 C {lab_pin.sym} 5520 600 0 1 {name=l355 lab=VSS}
@@ -463,25 +463,3 @@ C {lab_pin.sym} 6580 200 0 0 {name=l391 lab=PDB}
 C {lab_pin.sym} 6620 230 0 1 {name=l392 lab=RDYB}
 C {lab_pin.sym} 6620 200 0 1 {name=l393 lab=VDD}
 T {clamp} 6520 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6500 200 0 0 {name=MH24 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6520 170 0 1 {name=l400 lab=SCHP}
-C {lab_pin.sym} 6480 200 0 0 {name=l401 lab=CMP}
-C {lab_pin.sym} 6520 230 0 1 {name=l402 lab=BGI}
-C {lab_pin.sym} 6520 200 0 1 {name=l403 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6700 200 0 0 {name=MH25 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6720 170 0 1 {name=l404 lab=SCHP}
-C {lab_pin.sym} 6680 200 0 0 {name=l405 lab=BGI}
-C {lab_pin.sym} 6720 230 0 1 {name=l406 lab=VSS}
-C {lab_pin.sym} 6720 200 0 1 {name=l407 lab=VDD}
-T {Schmitt feedback} 6620 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6500 600 0 0 {name=MH26 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6520 570 0 1 {name=l408 lab=BGI}
-C {lab_pin.sym} 6480 600 0 0 {name=l409 lab=CMP}
-C {lab_pin.sym} 6520 630 0 1 {name=l410 lab=SCHN}
-C {lab_pin.sym} 6520 600 0 1 {name=l411 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6700 600 0 0 {name=MH27 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6720 570 0 1 {name=l412 lab=VDD}
-C {lab_pin.sym} 6680 600 0 0 {name=l413 lab=BGI}
-C {lab_pin.sym} 6720 630 0 1 {name=l414 lab=SCHN}
-C {lab_pin.sym} 6720 600 0 1 {name=l415 lab=VSS}
-T {Schmitt feedback} 6620 650 0 0 0.2 0.2 {}

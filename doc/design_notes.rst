@@ -341,9 +341,9 @@ inverting input would cover the spread, but a crossover of 1 kHz needs 5 pF
 with 0.26 uS of transconductance, or 20 pF with 1 uS, and the DC level would
 settle about 0.2 ms after wake-up. It was not built.
 
-The best figures therefore remain those of the design as drawn, +13.8 to
--68.1 mV in all-pass and +5.6 to -90.3 mV in low-pass mode on the extracted
-core.
+Those attempts left +13.8 to -68.1 mV in all-pass and +5.6 to -90.3 mV in
+low-pass mode on the extracted core. Note 26 gives the correction that met
+the rows.
 
 20. y-to-x gain in the low-pass state
 =====================================
@@ -425,3 +425,157 @@ then steers Iset_B and the unit groups from the same wrong bits, O stays
 balanced, and code 2 runs as code 4: the ap bench reads 1.87 dB at ff_hot
 against ap_mag_hi's 1.5 dB (``signoff sim signoff/seatune.toml ap --corner
 ff_hot --samples 0`` on a patched copy).
+
+The lead zero of note 25 flattened every code, and the crossed bits then
+left code 2 at about +0.54 dB at ff_hot, inside ap_mag_hi. The fault now
+fails job_typ: with code 2 run as code 4 the whole macro's all-pass phase at
+4 MHz reads -61.6 degrees at tt against -102 to -80 (a copy of the tt job
+deck with the bits crossed by hand).
+
+25. Every code an all-pass
+==========================
+
+With gm·Rx at 1.83 to 1.86 only code 2 was flat. Code 7 rose to +2.52 dB at tt
+and +3.06 dB at ff_hot at 20 MHz, and code 0 drooped to -0.90 dB at ff_cold.
+A lag between the x current and O lifts the magnitude above the pole by about
+17·ωp·τ dB. At tt, code 7 and 10 MHz, the x-to-O path lagged 9.3 degrees
+(2.59 ns), of which the z mirrors gave about 1.5 ns and the B amplifier's
+input node about 1.1 ns, and the TA 5.0 degrees (1.38 ns).
+
+A resistor RZ1 in series with the 20 pF (rppd, 10 by 6.25 um, 169 Ohm at
+typical) places a zero that cancels the lag at every code, since the lag does
+not move with code. The all-pass Iset_Rx units went from 10 to 9.1 um, which
+returns gm·Rx to 1.94 to 1.97 (0.985 to 1.003 of 2a), and the low-pass units
+from 10 to 8.8 um, which re-centres the low-pass phase window with the zero
+in place. The CCII's first z mirror (MP3, MP3Z) went from 30 to 20 um, out of
+weak inversion, and MP2D from 15 to 10 um with it. The servo's target went
+from 7.07 to 7.35 uA (MNT 14.69 um), which raises every pole by 3.9% after
+gm·Rx rose.
+
+The trials, all on patched copies of the run netlists at tt and then at the
+five corners, are listed below.
+
+- Rz of 150 Ohm with Iset_Rx unchanged: every code drooped, -1.15 dB at
+  code 0 to -0.46 dB at code 7, since gm·Rx was now too low.
+- Rz of 150 Ohm with the all-pass units at 9.4 um: -0.47 dB at code 0 to
+  +0.18 dB at code 7 at tt, and at 9.1 um code 7 at ff_hot reached +1.19 dB,
+  because the lag was cancelled too little there.
+- Rz of 175 and 200 Ohm: 200 Ohm cancelled too much at code 7 (-0.23 dB at
+  tt), and 175 Ohm with the higher servo target put code 7 at ss_cold at
+  -0.80 dB.
+- MP3 at 10 um cut the x-to-O lag by only 0.12 ns and lowered lp_gain at
+  ss_hot to -0.447 dB, so 20 um was kept.
+- Low-pass units of 10, 9.0 and 8.5 um gave low-pass phases at 4 MHz of
+  -49.9 to -34.9, -52.3 to -36.6 and -53.6 to -37.6 degrees over the corners.
+
+What remains is the spread of the lag against Rz·C. Rz·C follows the
+servo's resistor, but the transistor lag runs from 2.27 to 2.98 ns over the
+corners, so ff_hot stays a little under-cancelled and ss_cold a little
+over-cancelled. In ``signoff sim signoff/seatune.toml ap --corner C --samples
+0`` every code lies within -0.66 to +0.74 dB at the five corners, and over
+30 samples at ff_cold, ss_hot, ff_hot and ss_cold within -1.22 to +1.07 dB
+(before the wake-up and DC-level changes of notes 26 and 27).
+
+26. DC level of VOUT
+====================
+
+Note 19 left VOUT - VIN at +13.8 to -68.1 mV in all-pass mode. The offset is
+now removed in the buffer, at DC only. Two stacked half-scale replicas of the
+x stage (MQ1 to MQ22) sit on a divider at about VDD/2 and are biased from the
+CCII's own IRX line, so they follow both Iset_Rx states. The first gives XR,
+the divider's level plus the x stage's offset, and the second, on XR, gives
+XR2 at twice the offset. Through a differential low-pass near 80 kHz (RQ3,
+RQ4, CQF1, CQF2) they drive a half-size auxiliary input pair (MQA1, MQA2) in
+parallel with the buffer's input pair, so the loop sets VOUT at X less the
+offset. The pair's gates carry no signal, so no node is added inside the
+buffer's loop. The first-stage mirror went from 20 to 30 um to carry both
+pairs' current at the output device's density. The divider closes only with
+the replica's bias and is open in power-down.
+
+The attempts, each built and run at the five corners or at tt, are listed
+below.
+
+- One half-scale replica into a full-size auxiliary pair met the level
+  (-3.25 to +2.07 mV in all-pass) but lowered the magnitude by up to
+  0.061 dB at ff_hot. The correction runs the main input pair unbalanced,
+  and its two halves then differ in output conductance, which acts as a gain
+  error that grows with the offset (about 0.0007 dB per mV at ss_hot). Two
+  stacked replicas into a half-size pair bring it under 0.05 dB.
+- Without the low-pass on the auxiliary gates the replica's noise raised the
+  input noise to 142.6 uVrms at tt.
+- Filter capacitors returned to the output put the pair's corner too close to
+  the band: -0.88 dB at 100 kHz at ss_hot.
+- A full-scale replica left +3.3 to +4.6 mV, because the x stage carries
+  about 1.4 uA at DC against the z path's standing offset, and Rx times that
+  current is invisible to a replica.
+- Gate capacitors to VSS charged out of step with the divider at wake-up, and
+  VOUT - VIN was still 32 mV 7 us after PD fell. The differential capacitor,
+  the divider switched by the replica's bias and a clear of XR2 in power-down
+  removed that.
+
+Over the five corners ``signoff sim signoff/seatune.toml ap lp --corner C
+--samples 0`` read -3.4 to -0.1 mV in all-pass and -11.6 to -4.3 mV in
+low-pass mode, and 30 samples at tt -13.8 to +13.7 mV. gm·Rx, a and the
+poles did not move, and the buffer's phase margin stayed at 70 degrees or
+more. The supply current rose by about 175 uA.
+
+27. Wake-up order and the held level
+====================================
+
+In power-down O and X were held at VIN itself, so the 20 pF hung on the input,
+and VOUT floated near 2.9 V. At wake-up VOUT dipped twice to about 0.8 V at
+ff_cold (note 17). The bias families from IREF were up by 1.4 us and the
+servo's only near 2.0 us, the buffer's output sink conducted while GATE2 was
+still near VDD, and the x stage's pull-down gate N2 fell long before N1 rose.
+
+The fix is an order. A new cell, seatune_level, feeds VIN through about
+5 kOhm of rppd to a level node LVL, which the held 20 pF low-passes. In
+power-down, and after it until a bias-good signal BG rises, transmission
+gates hold O, X and VOUT at LVL. BG comes from seatune_ref. A copy of the
+replica's error branch NA is compared with 0.9 of a copy of NB, so BG rises
+once the servo's output is near its own target rather than at a fraction of
+IREF. BG also waits for the x stage (RDYB pulled low once the CCII's cascode
+bias is up), and PD forces it low. N1 and N2 of the x stage rest on X in
+power-down rather than on the rails, the buffer's output sink follows its
+bias through 100 kOhm, so it comes up after GATE2 has left VDD, and VCP,
+VCN, VM, NA, NB and LB are clamped in power-down.
+
+The attempts, each built and run in the wake bench at tt and ff_cold, are
+listed below.
+
+- GATE2 shorted to the first stage's mirror node until BG: the output device
+  then led the sink and pushed VOUT up 0.15 V.
+- The buffer's output stage held off until BG: the sink ramped from zero
+  after the release and the buffer rang, 199 mV at tt and 231 mV at ss_cold.
+- N1 and N2 held at X until BG: at the release N2 still led N1, and X fell
+  to 0.93 V (468 mV at tt).
+- A boost current into the servo's error amplifier while BG was low brought
+  TG up 0.2 us sooner, but BG fired before the x stage had settled (329 mV
+  at tt).
+- An RC of 200 to 800 kOhm on the gate of MR3: 126 mV at 400 kOhm against
+  149 mV, and 510 mV at 800 kOhm.
+- N2 pulled up while awake and not ready: ff_cold fell to 122 mV, but tt rose
+  to 271 to 355 mV, because N1 rose first and X ran up 0.4 V.
+- A three-input NOR for BG: its stack nodes were kicked 0.63 V above VDD and
+  0.86 V below VSS at the PD edges, so BG is made by inverters.
+
+The first BG comparator fed 0.2 of NB's current back into the comparator node
+while BG was low, for hysteresis. With it the awake operating point failed
+in the ap and idd benches at tt at code 0 ("Transient op failed, timestep too
+small") after gmin and source stepping, and it converged with the feedback
+removed. A Schmitt trigger on the comparator node in its place failed the
+same way in the tl bench at ff_cold, and converged with the Schmitt's
+feedback devices removed. BG is therefore a comparator without hysteresis,
+made by inverters, which trips once as the servo's current rises through 0.9
+of its target at wake-up.
+
+What remains is a dip before the release, when IRX arrives. N2, fed through
+one mirror (MR3), falls about 40 ns before N1's source MR6 is up, because NB
+must first swing about 1 V on some 200 um² of PMOS gate. The output PMOS then
+leads and drags X, and LVL and O with it. The servo also still comes up about
+0.6 us after the IREF families (TG at 90% at 2.06 us at tt against 1.36 us),
+which the held outputs now hide but do not remove.
+
+The wake bench keeps ``.option rshunt=1e12``: every gate is clamped in
+power-down, but nodes between two off devices still float, and without the
+shunt the powered-down operating point with O at VDD fails at ss_cold.

@@ -36,5 +36,6 @@ cwfb    VOUT  VSS  30f
 cwlvl   LVL   VSS  20f
 cwbg    BG    VSS  30f
 cwbgb   BGB   VSS  30f
+cwrdyb  RDYB  VSS  20f
 
 .ends seatune

@@ -51,25 +51,40 @@ ratio of bias currents missed B at code 0 by +4 to +58% and at code 7 by -9 to -
 corners, against the ±2% that the pole window allows. The mirror has three input units against one
 fixed and 1, 2 and 4 switched output units. Each group of output units has a cascode of its own, so
 every unit drain sits at the input diodes' VDS whatever the code, and a disabled group's drain
-current is steered to a dump node.
+current is steered to a dump node. The code bits set B through this switched mirror alone. ISETB,
+(1 + code)·Iu from the bias bank, only supplies the DC balance at O: a PMOS mirror sources into O
+the current that the enabled output units sink at rest.
 
 Both TA mirrors are wide-swing cascodes, so the z-copy output keeps its resistance at 3.0 V and
-105 C. In power-down, transmission gates in the TA hold O and X at VIN, so the section wakes
-balanced, and a 3 pF capacitor on the TA's bias line lets the x stage bias up first.
+105 C. A 169 Ohm rppd resistor in series with the 20 pF places a zero that cancels the lag of the
+x-to-O path, so every code is an all-pass and gm·Rx sits at about 2a.
+
+The buffer removes the x stage's DC offset (VSG of the PMOS follower less VGS of the NMOS output
+device). Two stacked half-scale replicas of the x stage, on a divider near VDD/2 and biased from
+the CCII's own IRX line, drive a half-size auxiliary input pair in parallel with the buffer's
+input pair through a low-pass near 80 kHz, so VOUT settles at X less the offset. The auxiliary
+gates carry no signal and add no node inside the buffer's loop.
+
+In power-down, transmission gates hold O, X and VOUT at LVL, VIN low-passed through about 5 kOhm
+by seatune_level. After PD falls they stay closed until a bias-good signal BG from the servo
+rises, once the servo's replica carries 0.9 of its own target and the x stage's bias is up. The
+x stage's gates N1 and N2 rest on X in power-down, the buffer's output sink follows its bias
+through 100 kOhm, and a 3 pF capacitor on the TA's bias line lets the x stage bias up first.
 
 The cells and their ports are listed below. Bias currents are named by the direction in which
 they flow at the port, and PD and PDB are the bias bank's buffered power-down pair.
 
 | cell | contents | ports |
 |------|----------|-------|
-| seatune_ta | NMOS pair, gain-2 wide-swing cascode mirrors, z-copy output, power-down gates holding O and X at VIN | VDD VSS INP INN ZC ITA (sink) PD PDB |
-| seatune_ccii | class-AB x stage with bodies at sources, x current copied to Z | VDD VSS Y X Z IRX (sink) PD PDB |
+| seatune_ta | NMOS pair, gain-2 wide-swing cascode mirrors, z-copy output, gates holding O and X at LVL until BG | VDD VSS INP INN ZC ITA (sink) PD PDB LVL BG BGB |
+| seatune_ccii | class-AB x stage with bodies at sources, x current copied to Z, ready flag | VDD VSS Y X Z IRX (sink) PD PDB RDYB |
 | seatune_camp | B amplifier (class-A mirror), 3 input units against 1 + code output units, a cascode per group | VDD VSS IN OUT ISETB (sink) B0 B1 B2 PD PDB |
-| seatune_cap | 20 pF as four 5 pF cap_cmim units | TOP VSS |
-| seatune_ref | gm servo, replica pair across an rppd drop | VDD VSS IIN IGM EAO TG PD PDB |
+| seatune_cap | 20 pF as four 5 pF cap_cmim units behind the lead resistor | TOP VSS |
+| seatune_ref | gm servo, replica pair across an rppd drop, bias-good comparator | VDD VSS IIN IGM EAO TG PD PDB BG BGB RDYB |
 | seatune_bias | cascode mirrors, code and mode steering, pin drivers | VDD VSS IREF IGM B0 B1 B2 LP PD ITA IRX ISETB IBIN IBUF IREFO PDO PDBO BO0 BO1 BO2 |
-| seatune_buf | two-stage Miller buffer, NMOS input pair | VDD VSS INP INN OUT IB (sink) PD PDB |
-| seatune_vdcc | SPICE: TA, CCII and B amplifier | VDD VSS VIN X O Z ITA IRX ISETB B0 B1 B2 PD PDB |
+| seatune_buf | two-stage Miller buffer, NMOS input pair, DC level correction, output hold | VDD VSS INP INN OUT IB (sink) PD PDB IRX LVL BG BGB |
+| seatune_level | VIN low-passed to the hold level | VIN LVL VSS |
+| seatune_vdcc | SPICE: TA, CCII and B amplifier | VDD VSS VIN X O Z ITA IRX ISETB B0 B1 B2 PD PDB LVL BG BGB RDYB |
 | seatune | SPICE: the macro | VDD VSS VIN VOUT IREF B0 B1 B2 LP PD |
 
 The buffer is wired as a follower at the macro level (INN to OUT). The servo's error amplifier
@@ -81,8 +96,8 @@ and one short script a cell, which place the kit's generated devices in rows in 
 and wire them with straight metal. The CCII's translinear loop is drawn as common-centroid groups
 with dummies, and its body-tied NMOS sit in isolated p-wells over a deep n-well. The TA's input
 pair is drawn A B B A, its mirrors interdigitated, and the B amplifier's units form one
-common-centroid row with dummies at both ends. The capacitor, servo, bias bank and buffer stay
-schematic with estimated wire loads. The drawn core is shown below (doc/figures/core_layout.png,
+common-centroid row with dummies at both ends. The capacitor, servo, bias bank, buffer and level
+cell stay schematic with estimated wire loads. The drawn core is shown below (doc/figures/core_layout.png,
 made from the GDS by tools/layout_png.py).
 
 ![drawn conveyor core](doc/figures/core_layout.png)
@@ -102,8 +117,10 @@ The macro's pins are listed below. The digital pins swing to VDD.
 | LP   | input     | 1 selects low-pass, 0 all-pass |
 | PD   | input     | 1 powers down, Schmitt input with a weak pull-up |
 
-In power-down every gate is clamped off and VOUT is high impedance. The capacitor node O and the
-section output X are held at VIN. The wake bench still starts O at VSS and at VDD. Section 3 states
+In power-down every gate is clamped off, and O, X and VOUT are held at LVL, the DC level of VIN
+low-passed through about 5 kOhm, which draws no supply current. A powered-down section therefore
+loads VIN with about 5 kOhm in series with the held capacitance. The wake bench still starts O at
+VSS and at VDD one microsecond before PD falls. Section 3 states
 what operation from 3.3 to 3.6 V means against the kit's rating.
 
 The macro has no clocked logic. The code bits, LP and PD drive transistor-level inverters and
