@@ -32,8 +32,9 @@ xref   vdd 0 irefo igm tg tg pdo pdbo bg bgb rdyb   seatune_ref
 xcore  vdd 0 vin x o z ita irx isetb bo0 bo1 bo2 pdo pdbo lvl bg bgb rdyb
 +      seatune_vdcc
 xcap   o 0                                           seatune_cap
-xbuf   vdd 0 x fb vout ibuf pdo pdbo irx lvl bg bgb seatune_buf
+xbuf   vdd 0 x fb vout ibuf pdo pdbo irx lvlo bg bgb seatune_buf
 xlvl   vin lvl 0                                     seatune_level
+xlvlo  vin lvlo 0                                    seatune_level
 cwfb   vout   0     30f
 cload  vout   0     2p
 

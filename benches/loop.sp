@@ -37,8 +37,9 @@ xta    vdd 0 tap vin x ita pdo pdbo lvl bg bgb      seatune_ta
 xccii  vdd 0 vin x z irx pdo pdbo rdyb               seatune_ccii
 xcamp  vdd 0 z o isetb bo0 bo1 bo2 pdo pdbo          seatune_camp
 xcap   o 0                                           seatune_cap
-xbuf   vdd 0 x vout vout ibuf pdo pdbo irx lvl bg bgb seatune_buf
+xbuf   vdd 0 x vout vout ibuf pdo pdbo irx lvlo bg bgb seatune_buf
 xlvl   vin lvl 0                                     seatune_level
+xlvlo  vin lvlo 0                                    seatune_level
 vprobe tap    o     dc 0 ac 1
 cload  vout   0     2p
 

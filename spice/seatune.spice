@@ -18,10 +18,14 @@ xref  VDD VSS IREFO IGM TG TG PDO PDBO BG BGB RDYB   seatune_ref
 xcore VDD VSS VIN X O Z ITA IRX ISETB BO0 BO1 BO2 PDO PDBO LVL BG BGB RDYB
 +     seatune_vdcc
 xcap  O VSS                                           seatune_cap
-xbuf  VDD VSS X VOUT VOUT IBUF PDO PDBO IRX LVL BG BGB seatune_buf
+xbuf  VDD VSS X VOUT VOUT IBUF PDO PDBO IRX LVLO BG BGB seatune_buf
 
 * ---- hold level ------------------------------------------------------------------
+* VOUT is held at a level of its own. Through a shared one, the hold gates
+* closed a loop of gain gm·Rx from O through the TA and the buffer back to O,
+* and the awake operating point then failed to converge at code 0.
 xlvl  VIN LVL VSS                                     seatune_level
+xlvlo VIN LVLO VSS                                    seatune_level
 
 * ---- estimated wire loads --------------------------------------------------------
 cwita   ITA   VSS  20f
@@ -34,6 +38,7 @@ cwpd    PDO   VSS  50f
 cwpdb   PDBO  VSS  50f
 cwfb    VOUT  VSS  30f
 cwlvl   LVL   VSS  20f
+cwlvlo  LVLO  VSS  20f
 cwbg    BG    VSS  30f
 cwbgb   BGB   VSS  30f
 cwrdyb  RDYB  VSS  20f
