@@ -317,3 +317,14 @@ C {lab_pin.sym} 2020 270 0 1 {name=l110 lab=LVL}
 C {lab_pin.sym} 1980 300 0 0 {name=l111 lab=BG}
 C {lab_pin.sym} 2020 330 0 1 {name=l112 lab=OUT}
 C {lab_pin.sym} 2020 300 0 1 {name=l113 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=MQE1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=lq200 lab=N1R}
+C {lab_pin.sym} -20 2600 0 0 {name=lq201 lab=PD}
+C {lab_pin.sym} 20 2630 0 1 {name=lq202 lab=VSS}
+C {lab_pin.sym} 20 2600 0 1 {name=lq203 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2600 0 0 {name=MQE2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 1 {name=lq204 lab=N1R2}
+C {lab_pin.sym} 280 2600 0 0 {name=lq205 lab=PD}
+C {lab_pin.sym} 320 2630 0 1 {name=lq206 lab=VSS}
+C {lab_pin.sym} 320 2600 0 1 {name=lq207 lab=VSS}
+T {clamp the followers' sources in power-down, or a gate left high after wake draws 10 uA through the XR2 clear} -80 2650 0 0 0.2 0.2 {}

@@ -46,12 +46,12 @@ C {lab_pin.sym} -20 -120 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 20 -90 0 1 {name=l19 lab=VA}
 C {lab_pin.sym} 20 -120 0 1 {name=l20 lab=VDD}
 T {dV source, 5 uA through RV1 to RV8} 110 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNT l=8u w=14.69u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNT l=8u w=14.57u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=NA}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=IIN}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=VSS}
-T {target, 7.35 uA, sets the pole} 110 -10 0 0 0.2 0.2 {}
+T {target, 7.29 uA, sets the pole between both pole rows} 110 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MPZA l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 120 0 0 {name=l26 lab=PB}

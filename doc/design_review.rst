@@ -306,3 +306,35 @@ The findings, with their severity, fix and coverage, are listed below.
      - the model bench's macro AC at every code (``make model-sweep``);
        ap_mag_hi and ap_mag_lo at code 2
      - partly
+
+3. Departures from the specification
+====================================
+
+Two sentences of the specification describe the circuit in a way that the
+design does not follow. Both are listed below with the measured reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - sentence
+     - what is built, and why
+     - covered by
+   * - "a translinear adjustable current amplifier for B"
+     - B is a ratio of device counts in a class-A NMOS mirror, three input
+       units against one fixed and 1, 2 and 4 output units, and the code bits
+       switch the units by steering their drain currents. Trial translinear
+       cells run in the plan's review, whose gain was set by a ratio of bias
+       currents, missed B at code 0 by +4 to +58% and at code 7 by -9 to -37%
+       over the corners (DR-5), against the ±2% that the pole window allows.
+     - b_code7 (2.640 to 2.693) and the pole rows
+   * - "Three independent bias currents set gm, Rx and B."
+     - gm and both states of Iset_Rx are copied from one servoed current
+       (IGM), so gm·Rx holds over the corners. The plan's review worked out
+       gm·Rx from 1.78 to 2.22 with Iset_Rx taken from IREF and gm from the
+       servo (DR-4), and the tl bench now reads it within a few percent of 2a
+       at every corner. B is set by the
+       code bits through the switched mirror alone. ISETB, (1 + code)·Iu,
+       only supplies the DC balance at O, the current that the enabled output
+       units sink at rest.
+     - tl (gmrx_ap, gmrx_lp at every corner), b_code7
