@@ -25,8 +25,15 @@ with one grounded 20 pF capacitor. Its transfer at the section output X is
 with gm·Rx near 2 in all-pass mode and near 1 in low-pass mode. The mode
 changes only the bias current of the conveyor's x stage, never the signal
 path. The transconductance gm is servoed to an rppd resistor, so the pole
-follows B/(R·C) rather than carrier mobility. A unity-gain buffer drives VOUT
-into 2 pF.
+follows B/(R·C) rather than carrier mobility. A 169 Ohm resistor in series
+with the capacitor cancels the lag of the conveyor's current path, so every
+code is an all-pass. A unity-gain buffer drives VOUT into 2 pF and removes the
+x stage's DC offset at DC only.
+
+B is set by the code bits alone, through a switched current mirror of three
+input units against one fixed and 1, 2 and 4 output units. The bias bank's
+ISETB, (1 + code)·Iu, only supplies the DC balance at O, the current that the
+enabled output units sink at rest.
 
 Every figure below names its run and its source. "Extracted" means that the
 conveyor core (seatune_ta, seatune_ccii, seatune_camp) ran from its extracted
@@ -59,6 +66,48 @@ The signal path and the bias are drawn below.
 
     IREF --> seatune_bias --> seatune_ref (gm servo) --> IGM --> seatune_bias
              seatune_bias --> ITA, IRX (two states), ISETB ((1 + code)·Iu), IBUF
+             seatune_ref  --> BG (bias good) --> hold gates on O, X and VOUT
+    VIN  --> seatune_level --> LVL (O and X),  seatune_level --> LVLO (VOUT)
+
+The capacitors in spice/seatune_vdcc.spice and spice/seatune.spice stand for
+the wiring between the cells and for the well junctions that extraction leaves
+out. They are estimates, listed below, and stay until the whole macro is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - net
+     - estimate
+     - stands for
+   * - X
+     - 65 fF
+     - wiring between TA, CCII and buffer, and the wells of the body-tied
+       x-stage devices (an isolated p-well and an n-well)
+   * - Z
+     - 25 fF
+     - wiring from the CCII to the B amplifier's input
+   * - O
+     - 30 fF
+     - wiring from the TA and the B amplifier to the capacitor
+   * - VIN
+     - 20 fF
+     - wiring to the TA, the CCII and the level cells
+   * - VOUT
+     - 30 fF
+     - wiring of the buffer's feedback
+   * - ITA, IRX, ISETB, IBUF, IREFO, IGM
+     - 20 fF each
+     - bias lines between the bias bank, the servo and the core
+   * - PDO, PDBO
+     - 50 fF each
+     - power-down lines to every cell
+   * - LVL, LVLO, RDYB
+     - 20 fF each
+     - hold levels and the x stage's ready flag
+   * - BG, BGB
+     - 30 fF each
+     - bias-good lines to the hold gates
 
 The drawn conveyor core is shown below, TA, CCII and B amplifier from left to
 right (made from the GDS by tools/layout_png.py).
@@ -181,209 +230,300 @@ high resistor and capacitor values, fast corners the low ones.
 
 The table below holds every row of the sign-off, from `signoff run
 signoff/seatune.toml` as `.ci/run` made it (the run is named in the README's
-results section), on the extracted core. Each figure is the worst over the
+results section), on the extracted core. The typical figure is the one at tt,
+or the worst of 30 samples at tt. The worst figure is the worst over the
 corners that its row covers, and the margin is the distance to the limit at
 that corner. Rows marked "own" are the project's, added to the
 specification's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 14 12 16 12
+   :widths: 28 14 12 12 12 12 10
 
    * - characteristic
      - limit
+     - typical (tt)
      - worst
      - corner
      - margin
      - status
    * - all-pass pole at X, code 0
      - at most 2 MHz
-     - 1.830 MHz
+     - 1.402 MHz
+     - 1.781 MHz
      - ff_cold
-     - 8.5%
+     - 0.219 MHz (10.9%)
      - met
    * - all-pass pole at X, code 7
      - at least 8 MHz
-     - 8.523 MHz
+     - 10.64 MHz
+     - 8.579 MHz
      - ss_hot
-     - 6.5%
+     - 0.579 MHz (7.2%)
      - met
-   * - all-pass magnitude at VOUT, 100 kHz to 20 MHz, highest
+   * - all-pass magnitude at VOUT, 100 kHz to 20 MHz, code 2, highest
      - at most 1.5 dB
-     - 0.752 dB
+     - -0.159 dB
+     - 0.137 dB
      - ff_hot
-     - 0.75 dB
+     - 1.363 dB
      - met
    * - as above, lowest
      - at least -1.5 dB
-     - -0.164 dB
-     - ss_hot
-     - 1.34 dB
+     - -0.248 dB
+     - -0.546 dB
+     - ss_cold
+     - 0.954 dB
      - met
-   * - as above under 30 mismatch samples at tt, highest / lowest
-     - within ±1.5 dB
-     - 1.103 / -0.323 dB
-     - tt
-     - 0.40 dB
+   * - as above under 30 mismatch samples at tt, highest
+     - at most 1.5 dB
+     - 0.665 dB
+     - 0.665 dB
+     - tt sample 30
+     - 0.835 dB
      - met
-   * - as above, 30 samples at every corner (own)
-     - within ±1.5 dB
-     - 1.339 / -0.759 dB
-     - ff_hot / ss_cold
-     - 0.16 dB
+   * - as above under 30 mismatch samples at tt, lowest
+     - at least -1.5 dB
+     - -0.733 dB
+     - -0.733 dB
+     - tt sample 24
+     - 0.767 dB
+     - met
+   * - code 2, 30 samples at every corner, highest (own)
+     - at most 1.5 dB
+     - 0.665 dB
+     - 0.820 dB
+     - ff_hot sample 30
+     - 0.680 dB
+     - met
+   * - code 2, 30 samples at every corner, lowest (own)
+     - at least -1.5 dB
+     - -0.733 dB
+     - -1.192 dB
+     - ss_cold sample 24
+     - 0.308 dB
+     - met
+   * - all-pass magnitude, every code, highest (own)
+     - at most 1.5 dB
+     - -0.141 dB
+     - 0.550 dB
+     - ff_hot
+     - 0.950 dB
+     - met
+   * - all-pass magnitude, every code, lowest (own)
+     - at least -1.5 dB
+     - -0.254 dB
+     - -0.794 dB
+     - ss_cold
+     - 0.706 dB
+     - met
+   * - every code, 30 samples at every corner, highest (own)
+     - at most 1.5 dB
+     - 0.665 dB
+     - 1.047 dB
+     - ff_hot sample 30
+     - 0.453 dB
+     - met
+   * - every code, 30 samples at every corner, lowest (own)
+     - at least -1.5 dB
+     - -0.748 dB
+     - -1.350 dB
+     - ss_cold sample 24
+     - 0.150 dB
      - met
    * - code-0 pole, 30 samples at every corner (own)
      - at most 2 MHz
-     - 1.980 MHz
-     - ff_cold
-     - 1.0%
+     - 1.536 MHz
+     - 1.979 MHz
+     - ff_cold sample 13
+     - 0.021 MHz (1.1%)
      - met
    * - code-7 pole, 30 samples at every corner (own)
      - at least 8 MHz
-     - 8.169 MHz
-     - ss_hot
-     - 2.1%
+     - 10.05 MHz
+     - 8.182 MHz
+     - ss_hot sample 21
+     - 0.182 MHz (2.3%)
      - met
    * - low-pass gain at 100 kHz, worst code
-     - within ±0.5 dB
-     - -0.342 dB
+     - -0.5 to 0.5 dB
+     - -0.226 dB
+     - -0.374 dB
      - ss_hot
-     - 0.16 dB
+     - 0.126 dB
      - met
    * - THD, 100 mVpp at 1 MHz, code 2
      - at most -40 dBc
-     - -53.8 dBc
+     - -58.44 dBc
+     - -53.04 dBc
      - ss_hot
-     - 13.8 dB
+     - 13.04 dBc
      - met
    * - supply current, worst code and mode
      - at most 2.4 mA
-     - 2.006 mA
-     - tt only
-     - 16%
+     - 2.181 mA
+     - 2.181 mA
+     - tt
+     - 0.219 mA (9.1%)
      - met
    * - power-down current
      - at most 2 uA
-     - 0.015 uA
+     - -0.00354 uA
+     - 0.017 uA
      - ff_hot
-     - 1.99 uA
+     - 1.983 uA
      - met
    * - wake-up to 3 degrees at 4 MHz
      - at most 5 us
-     - 1.5 us
+     - 1.500 us
+     - 1.500 us
      - tt
-     - 3.5 us
+     - 3.500 us
      - met
+   * - VOUT outside its settled band after PD falls (own)
+     - at most 100 mV
+     - 31.86 mV
+     - 150.0 mV
+     - ff_hot
+     - -49.95 mV
+     - not met
    * - start-up, 10 us supply ramp to 3 degrees (own)
      - at most 20 us
-     - 8.0 us
+     - 6.750 us
+     - 8.000 us
      - ss_hot
-     - 12 us
+     - 12.00 us
      - met
    * - buffer phase margin into 2 pF
      - at least 55 deg
-     - 70.1 deg
-     - ff_hot
-     - 15.1 deg
+     - 78.02 deg
+     - 71.99 deg
+     - ff_cold
+     - 16.99 deg
      - met
    * - section loop phase margin at code 7 (own)
      - at least 55 deg
-     - 70.1 deg
+     - 86.64 deg
+     - 82.71 deg
      - ff_hot
-     - 15.1 deg
+     - 27.71 deg
      - met
    * - translinear peaking to 1 GHz
      - at most 2 dB
-     - 0.146 dB
+     - 0.125 dB
+     - 0.141 dB
      - ff_hot
-     - 1.85 dB
+     - 1.859 dB
      - met
    * - gm servo phase margin
      - at least 55 deg
-     - 63.8 deg
+     - 67.60 deg
+     - 60.56 deg
      - ss_cold
-     - 8.8 deg
+     - 5.560 deg
      - met
    * - B at code 7, CCII's z on its input (own)
-     - 2.640 to 2.693
-     - 2.6437
+     - 2.64 to 2.693 A/A
+     - 2.649 A/A
+     - 2.645 A/A
      - ff_hot
-     - 0.14%
+     - 0.0045 A/A (0.2%)
      - met
    * - all-pass phase at 4 MHz, whole macro, tt
      - -102 to -80 deg
-     - -88.8 deg
+     - -90.27 deg
+     - -90.27 deg
      - tt
-     - 8.8 deg
+     - 10.27 deg
      - met
    * - as above at every corner
      - -108 to -67 deg
-     - -102.9 deg
+     - -90.27 deg
+     - -104.3 deg
      - ss_hot
-     - 5.1 deg
+     - 3.686 deg
      - met
    * - low-pass phase at 4 MHz, whole macro, tt
      - -52 to -40 deg
-     - -44.0 deg
+     - -44.66 deg
+     - -44.66 deg
      - tt
-     - 4.0 deg
+     - 4.660 deg
      - met
    * - as above at every corner
      - -55 to -34 deg
-     - -52.9 deg
+     - -44.66 deg
+     - -53.32 deg
      - ss_hot
-     - 2.1 deg
+     - 1.678 deg
+     - met
+   * - VOUT - VIN at DC, all-pass (own)
+     - -20 to 20 mV
+     - -0.061 mV
+     - -3.303 mV
+     - ss_cold
+     - 16.70 mV
+     - met
+   * - VOUT - VIN at DC, low-pass (own)
+     - -20 to 20 mV
+     - -4.245 mV
+     - -11.47 mV
+     - ff_hot
+     - 8.530 mV
+     - met
+   * - VOUT - VIN at DC, all-pass, 30 samples at tt (own)
+     - -30 to 30 mV
+     - -20.33 mV
+     - -20.33 mV
+     - tt sample 24
+     - 9.670 mV
      - met
    * - model's -90 degree frequency against the transistors, worst code
-     - at most 5%
-     - 0.32%
+     - at most 5 %
+     - 0.292 %
+     - 0.338 %
      - ff_hot
-     - 4.7%
+     - 4.662 %
+     - met
+   * - THD, stretch
+     - at most -50 dBc
+     - -58.44 dBc
+     - -53.04 dBc
+     - ss_hot
+     - 3.045 dBc
      - met
    * - input noise, 100 kHz to 10 MHz, .noise estimate (stretch)
      - at most 200 uVrms
-     - 136.0 uVrms
+     - 118.5 uVrms
+     - 143.6 uVrms
      - ss_hot
-     - 64 uVrms
+     - 56.42 uVrms
      - met
-   * - VOUT - VIN at DC, all-pass (own)
-     - within ±20 mV
-     - -68.1 mV
-     - ff_hot
-     - -48.1 mV
-     - not met
-   * - VOUT - VIN at DC, low-pass (own)
-     - within ±20 mV
-     - -90.3 mV
-     - ff_hot
-     - -70.3 mV
-     - not met
 
 The noise figure is a .noise estimate, referred to the source ahead of the
-1 kOhm input resistor, whose own noise is included. The DC level of VOUT is
-the x stage's: X sits at Y plus a PMOS follower's VSG less an NMOS output
-device's VGS, and the two move apart with temperature and process. It runs
-from +13.8 mV (ss_cold) to -68.1 mV (ff_hot) in all-pass mode and from +5.6 to
--90.3 mV in low-pass mode, -22.2 and -34.3 mV at tt. A following stage must
-therefore be AC-coupled or tolerate that level.
+1 kOhm input resistor, whose own noise is included. VOUT follows VIN within
+-0.06 to -3.3 mV in all-pass mode and -4.2 to -11.5 mV in low-pass mode over
+the corners, and within ±20.3 mV over 30 samples at tt, after the buffer's DC
+correction (design note 26).
 
 6. Typical characteristics
 ==========================
 
 The all-pass response at VOUT for every code at tt is shown below (model
 bench's whole-macro AC, `signoff sim signoff/seatune.toml model --corner tt`,
-extracted). The magnitude rises above the pole at the higher codes because
-of the in-loop poles of the TA, the x-to-z path and the B amplifier.
+extracted). The plot is made by `make figures`, and was not made again for
+this design: it shows the design before the lead resistor, whose magnitude
+rose above the pole at the higher codes.
 
 .. image:: figures/allpass.png
    :width: 80%
 
-The specification holds the all-pass magnitude at code 2. At the higher codes
-the pole moves towards the in-loop lags and the lift above the pole grows, so
-from code 5 up the magnitude leaves ±1.5 dB below 20 MHz at every corner. The
-highest and lowest magnitude at VOUT from 100 kHz to 20 MHz at each code is
-listed below in dB (model bench's whole-macro AC at the five corners in
-`make model-sweep`, extracted).
+The specification holds the all-pass magnitude at code 2, and the own rows
+ap_mag_codes_hi and ap_mag_codes_lo hold every code. The lead resistor in
+series with the capacitor cancels the lag of the conveyor's current path at
+every code, so the highest and lowest magnitude at VOUT from 100 kHz to 20 MHz
+stay within -0.79 and +0.55 dB. They are listed below in dB for each code and
+corner (ap bench of the sign-off run named in the README, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -396,53 +536,53 @@ listed below in dB (model bench's whole-macro AC at the five corners in
      - ff_cold
      - ff_hot
    * - 0
-     - -0.15 / -0.69
-     - -0.17 / -0.73
-     - -0.17 / -0.83
-     - -0.14 / -0.90
-     - -0.14 / -0.57
-   * - 1
-     - -0.12 / -0.16
      - -0.16 / -0.25
-     - -0.16 / -0.38
-     - -0.14 / -0.29
-     - +0.15 / -0.14
+     - -0.19 / -0.37
+     - -0.16 / -0.42
+     - -0.14 / -0.46
+     - -0.12 / -0.17
+   * - 1
+     - -0.16 / -0.23
+     - -0.19 / -0.35
+     - -0.15 / -0.47
+     - -0.14 / -0.39
+     - +0.03 / -0.17
    * - 2
-     - +0.39 / -0.15
-     - +0.24 / -0.16
-     - +0.07 / -0.16
-     - +0.31 / -0.14
-     - +0.75 / -0.14
+     - -0.16 / -0.25
+     - -0.19 / -0.36
+     - -0.15 / -0.55
+     - -0.14 / -0.35
+     - +0.14 / -0.17
    * - 3
-     - +0.90 / -0.15
-     - +0.72 / -0.16
-     - +0.50 / -0.16
-     - +0.85 / -0.14
-     - +1.35 / -0.14
+     - -0.16 / -0.23
+     - -0.19 / -0.35
+     - -0.15 / -0.60
+     - -0.14 / -0.29
+     - +0.27 / -0.17
    * - 4
-     - +1.36 / -0.15
-     - +1.16 / -0.16
-     - +0.91 / -0.16
-     - +1.32 / -0.14
-     - +1.87 / -0.14
+     - -0.16 / -0.25
+     - -0.19 / -0.39
+     - -0.15 / -0.67
+     - -0.14 / -0.27
+     - +0.35 / -0.17
    * - 5
-     - +1.78 / -0.15
-     - +1.59 / -0.17
-     - +1.30 / -0.16
-     - +1.72 / -0.14
-     - +2.33 / -0.14
+     - -0.16 / -0.25
+     - -0.20 / -0.41
+     - -0.15 / -0.73
+     - -0.14 / -0.24
+     - +0.42 / -0.17
    * - 6
-     - +2.18 / -0.15
-     - +2.02 / -0.17
-     - +1.67 / -0.16
-     - +2.07 / -0.14
-     - +2.73 / -0.14
+     - -0.16 / -0.25
+     - -0.20 / -0.41
+     - -0.15 / -0.77
+     - -0.13 / -0.20
+     - +0.49 / -0.17
    * - 7
-     - +2.52 / -0.15
-     - +2.41 / -0.17
-     - +2.01 / -0.16
-     - +2.35 / -0.14
-     - +3.06 / -0.14
+     - -0.14 / -0.24
+     - -0.20 / -0.41
+     - -0.15 / -0.79
+     - -0.09 / -0.18
+     - +0.55 / -0.17
 
 The low-pass response at code 2 and tt is shown below, from the same run
 (extracted) with the model's curve over it. The zero at about 25 MHz comes
@@ -455,17 +595,19 @@ near the pole.
 The -90 degree frequency at X against code at the five corners, and against
 temperature at tt, ss and ff from the model sweep with the transistors'
 corner points, is shown below (`make model-sweep`, extracted, model and
-transistors).
+transistors). The sweep was not run again for the present design, so the plot
+and doc/records/model_sweep.txt show the design before the lead resistor and
+the servo target of 7.29 uA, whose poles sat about 1% higher.
 
 .. image:: figures/pole_temperature.png
    :width: 100%
 
 Wake-up at tt with a 4 MHz tone of 100 mVpp is shown below (`signoff sim
 signoff/seatune.toml wake --corner tt`, extracted), once from O at VSS and
-once from VDD. In power-down O and X are held at VIN, so both starts look
-alike. VOUT dips while the x stage biases up after PD falls; the largest
-excursion from the settled band is 365 mV at tt and runs from 3 mV (ss_cold)
-to 938 mV (ff_cold) over the corners (wake bench, excursion_mv).
+once from VDD. In power-down O, X and VOUT are held at VIN's DC level, so
+both starts look alike. VOUT stays held until the bias-good signal releases
+it, and a dip remains while the x stage biases up before that release
+(section 8).
 
 .. image:: figures/wake.png
    :width: 80%
@@ -484,12 +626,13 @@ each frequency with the blocks' finite impedances:
    CCII x port    i_x  = (V_X - a V_IN - v_nx) / Z_x
    node Z         i_in = (k_z i_x + i_nz) Y_bin / (Y_bin + Y_zo + s C_wz)
    node X         gm V_O - gm_n V_IN + i_nt = i_x + (Y_ta + Y_bi + s C_wx) V_X
-   node O         (s C + s C_wo + Y_tp + Y_bo) V_O = -(B i_in + i_nb)
+   node O         (s C / (1 + s Rz C) + s C_wo + Y_tp + Y_bo) V_O = -(B i_in + i_nb)
    buffer         V_OUT = A(f) (V_X + v_nb)
 
 Each of gm, gm_n, a, Z_x, k_z and B carries two poles and a zero fitted to its
 block run from 1 to 30 MHz, each admittance Y a conductance and a
-capacitance, and A(f) is the buffer's block run as it stands. The blocks are
+capacitance, the capacitor a series Rz and C fitted to its own block run, and
+A(f) is the buffer's block run as it stands. The blocks are
 simulated one at a time, with their ports held at the operating point that the
 whole macro's .op gives them at the corner and their bias ports held through
 chokes, so that each block is biased by the servo and the bias bank as in the
@@ -500,9 +643,8 @@ compares the model's -90 degree frequency at X with the macro's.
 7.2 Parameters
 --------------
 
-The model's parameters at the five corners are listed below (model bench,
-`signoff sim signoff/seatune.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`
-in `make model-sweep`, extracted). The lag figures are the single pole with
+The model's parameters at the five corners are listed below (model bench of
+the sign-off run named in the README, extracted). The lag figures are the single pole with
 the same phase slope at low frequency.
 
 .. list-table::
@@ -516,77 +658,83 @@ the same phase slope at low frequency.
      - ff_cold
      - ff_hot
    * - gm (mS)
-     - 0.542
-     - 0.480
-     - 0.513
-     - 0.608
-     - 0.577
+     - 0.558
+     - 0.494
+     - 0.528
+     - 0.626
+     - 0.595
    * - a, all-pass / low-pass
      - 0.984 / 0.979
-     - 0.982 / 0.966
+     - 0.982 / 0.967
      - 0.982 / 0.976
-     - 0.985 / 0.983
-     - 0.985 / 0.979
+     - 0.985 / 0.982
+     - 0.985 / 0.980
    * - Rx, all-pass / low-pass (kOhm)
-     - 3.43 / 1.65
-     - 3.87 / 1.89
-     - 3.60 / 1.72
-     - 3.01 / 1.44
-     - 3.22 / 1.57
+     - 3.53 / 1.72
+     - 3.98 / 1.97
+     - 3.71 / 1.79
+     - 3.09 / 1.50
+     - 3.30 / 1.63
    * - gm·Rx, all-pass / low-pass
-     - 1.856 / 0.893
-     - 1.856 / 0.909
-     - 1.849 / 0.883
-     - 1.829 / 0.878
-     - 1.856 / 0.907
+     - 1.966 / 0.957
+     - 1.966 / 0.973
+     - 1.959 / 0.947
+     - 1.936 / 0.940
+     - 1.964 / 0.970
    * - x-to-z gain k_z, all-pass
      - 0.970
-     - 0.967
      - 0.966
-     - 0.973
-     - 0.971
+     - 0.966
+     - 0.972
+     - 0.970
    * - B at code 0 / code 7
      - 0.333 / 2.666
      - 0.333 / 2.664
      - 0.333 / 2.664
-     - 0.333 / 2.668
+     - 0.333 / 2.667
      - 0.333 / 2.667
    * - TA lag (MHz)
-     - 115
-     - 104
-     - 115
-     - 129
-     - 116
+     - 119
+     - 107
+     - 119
+     - 133
+     - 120
    * - x-to-z lag, all-pass (MHz)
-     - 116
+     - 115
      - 105
      - 110
-     - 128
+     - 127
      - 122
    * - B amplifier lag, code 2 (MHz)
-     - 248
-     - 206
-     - 284
-     - 289
-     - 209
+     - 242
+     - 200
+     - 278
+     - 282
+     - 204
    * - TA output resistance at X (MOhm)
-     - 8.6
-     - 7.9
-     - 8.7
+     - 8.3
+     - 7.6
      - 8.4
-     - 8.0
+     - 8.2
+     - 7.7
    * - B amplifier output resistance, code 7 (MOhm)
      - 1.69
-     - 1.30
+     - 1.29
      - 1.53
      - 1.87
      - 1.81
    * - capacitor (pF)
-     - 20.01
+     - 20.02
      - 22.02
      - 22.01
-     - 18.01
      - 18.02
+     - 18.03
+   * - lead resistor Rz (Ohm)
+     - 169
+     - 188
+     - 184
+     - 152
+     - 155
 
 7.3 Agreement with the transistors
 ----------------------------------
@@ -606,35 +754,35 @@ largest over the eight codes.
      - ff_cold
      - ff_hot
    * - -90 degree error, worst code (%)
-     - 0.28
+     - 0.29
+     - 0.29
      - 0.27
-     - 0.25
-     - 0.30
      - 0.32
+     - 0.34
    * - code-0 pole, model / transistors (MHz)
-     - 1.438 / 1.442
-     - 1.153 / 1.156
-     - 1.241 / 1.245
-     - 1.824 / 1.830
-     - 1.697 / 1.702
+     - 1.398 / 1.402
+     - 1.120 / 1.124
+     - 1.205 / 1.208
+     - 1.776 / 1.781
+     - 1.653 / 1.659
    * - code-7 pole, model / transistors (MHz)
-     - 10.54 / 10.54
-     - 8.517 / 8.521
-     - 9.172 / 9.181
-     - 13.20 / 13.21
-     - 12.31 / 12.32
+     - 10.61 / 10.64
+     - 8.561 / 8.576
+     - 9.240 / 9.260
+     - 13.37 / 13.4
+     - 12.42 / 12.45
    * - all-pass magnitude, code 2, highest, model / transistors (dB)
-     - 0.372 / 0.388
-     - 0.220 / 0.244
-     - 0.056 / 0.067
-     - 0.294 / 0.307
-     - 0.725 / 0.752
+     - -0.159 / -0.159
+     - -0.195 / -0.194
+     - -0.154 / -0.154
+     - -0.143 / -0.143
+     - 0.112 / 0.137
    * - low-pass gain at 100 kHz, code 2, model / transistors (dB)
-     - -0.191 / -0.190
-     - -0.311 / -0.310
-     - -0.220 / -0.219
-     - -0.159 / -0.158
-     - -0.186 / -0.185
+     - -0.202 / -0.206
+     - -0.332 / -0.342
+     - -0.211 / -0.213
+     - -0.164 / -0.165
+     - -0.216 / -0.223
 
 The sweep over temperature (doc/records/model_sweep.txt) gives the poles at
 every 10 C and every code at tt, ss and ff, with the transistors' at the same
@@ -648,7 +796,10 @@ its DC transfer curve, swept at the macro's operating point, and integrates
 the section's one state, the voltage on O. It leaves out the conductances and
 the in-loop poles, so its 4 MHz figures are rougher than its 1 MHz figures.
 THD at VOUT in all-pass mode at tt is listed below (`make model-sweep`,
-model, doc/records/model_thd.txt for every corner).
+model, doc/records/model_thd.txt for every corner). These runs were not made
+again for the present design and show the design before the lead resistor;
+the thd row of the sign-off reads -58.4 dBc at tt and -53.0 dBc at ss_hot on
+the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -721,26 +872,33 @@ and ff_hot.
      - ff_cold
      - ff_hot
    * - model, .noise estimate
-     - 111.5
-     - 135.0
-     - 103.5
-     - 92.0
-     - 118.8
+     - 117.7
+     - 142.4
+     - 109.0
+     - 97.4
+     - 126.1
    * - whole macro, .noise estimate
-     - 112.0
-     - 136.0
+     - 118.5
+     - 143.6
      - not run
      - not run
-     - 119.9
+     - 127.2
 
 8. Power-down and wake-up
 =========================
 
-With PD high every gate is clamped off, every resistor string is opened and
-VOUT is high impedance, and 0.015 uA or less flows at ff_hot. Transmission
-gates in the TA hold O and X at VIN, so the capacitor node does not drift and
-the section wakes balanced. After PD falls the section reaches 3 degrees of
-its settled phase at 4 MHz within 1.5 us. The code and mode can be changed
+With PD high every gate is clamped off and every resistor string is opened.
+Transmission gates hold O and X at LVL and VOUT at LVLO, each VIN low-passed
+through about 5 kOhm of rppd by a seatune_level cell, which draws no supply
+current. The capacitor node therefore does not drift, and a powered-down
+section loads VIN with about 5 kOhm in series with the held capacitance
+rather than with 20 pF directly. After PD falls the gates stay closed until
+the bias-good signal BG rises. BG compares a copy of the gm servo's replica
+branch with 0.9 of its own target, waits for the x stage's cascode bias, and
+is forced low in power-down. It has no hysteresis, because both forms that
+were tried left the awake operating point without convergence (design
+note 27). After PD falls the section reaches 3 degrees of its settled phase
+at 4 MHz within 1.5 us. The code and mode can be changed
 under signal: code and mode steps under a 4 MHz tone settle within one period
 (doc/records/code_step.txt). With IREF open the macro does not bias
 (doc/records/iref_open.txt).

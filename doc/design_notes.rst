@@ -476,6 +476,13 @@ over-cancelled. In ``signoff sim signoff/seatune.toml ap --corner C --samples
 30 samples at ff_cold, ss_hot, ff_hot and ss_cold within -1.22 to +1.07 dB
 (before the wake-up and DC-level changes of notes 26 and 27).
 
+With those changes in, 30 samples at ff_cold put the code-0 pole at up to
+1.993 MHz, 0.34% inside its limit, while code 7 at ss_hot kept 3.1%. The
+servo's target went to 7.29 uA (MNT 14.57 um), which lowers every pole by
+0.8%. The sign-off run named in the README then reads 1.979 MHz (1.1%) and
+8.182 MHz (2.3%). The two margins add up to about 3.4% of the window, so the
+5% at each end that was aimed at is out of reach with C at 20 pF.
+
 26. DC level of VOUT
 ====================
 

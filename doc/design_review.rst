@@ -15,6 +15,9 @@ one review of the first cut. Each works a concrete case through the design
 definitions and run time) and shows the fault. The reviews of the plan gave
 DR-1 to DR-18 and the mismatch case R-19, and the review of the first cut gave
 R-20 to R-26. R-27 and R-28 come from the model bench's figures over the codes.
+A reading of the signed-off design gave R-29 to R-32, and a second review of
+the plan beyond the specification gave DR-19 to DR-23, of which DR-19, DR-22
+and DR-23 concern this step and DR-20 and DR-21 the direct modes.
 The table keeps each finding with its fix and the bench, row or run that
 covers it. In the status column, "now" means that the covering bench or run
 exists and its rows are met, "partly" that part of the fix or its cover is
@@ -136,9 +139,9 @@ The findings, with their severity, fix and coverage, are listed below.
      - O drifts to a rail in power-down, and a short power-down misses the
        slew of 20 pF.
      - medium
-     - O and X are held at VIN by transmission gates in power-down (R-22).
-       The wake bench still starts O at VSS and at VDD at time zero and
-       prints the worse.
+     - O, X and VOUT are held at LVL, VIN's DC level, in power-down and
+       until bias is good (R-30). The wake bench still starts O at VSS and at
+       VDD at time zero and prints the worse.
      - wake
      - now
    * - DR-12
@@ -235,16 +238,17 @@ The findings, with their severity, fix and coverage, are listed below.
        ±20 mV. Of three recorded attempts (design note 19) a replica level
        shift in the buffer met the level on the schematic but lifted the
        all-pass magnitude by 0.19 dB, more than the mismatch row's margin, and
-       was not taken.
-     - own rows dc_level_ap, dc_level_lp, in signoff/pending
-     - partly
+       was not taken. The correction of R-31 met the rows.
+     - own rows dc_level_ap, dc_level_lp, dc_level_ap_mc
+     - now
    * - R-22
      - VOUT ran to 2.8 to 3.5 V for 50 ns during wake-up, and X dipped to
        0.1 V, which a slicer reads as extra edges.
      - medium
      - O and X held at VIN in power-down, and the TA's bias slowed to the
-       x stage's (design note 17). A dip of 3 to 938 mV remains (wake bench).
-     - wake.excursion_mv, quoted in the README
+       x stage's (design note 17). A dip of 3 to 938 mV remained, and R-30
+       replaced the fix.
+     - own row wake_excursion
      - partly
    * - R-23
      - A reader of the specification looks for a translinear current
@@ -301,11 +305,102 @@ The findings, with their severity, fix and coverage, are listed below.
        every corner, and code 4 reaches +1.87 dB at ff_hot. The magnitude
        rows hold code 2 only.
      - medium
-     - No change to the circuit. The datasheet lists the magnitude at every
-       code and corner.
-     - the model bench's macro AC at every code (``make model-sweep``);
-       ap_mag_hi and ap_mag_lo at code 2
+     - The lead zero of R-29 flattened every code.
+     - own rows ap_mag_codes_hi, ap_mag_codes_lo and their 30-sample rows at
+       every corner
+     - now
+   * - R-29
+     - Only code 2 was flat. On the extracted core code 7 reached +2.52 dB at
+       tt and +3.06 dB at ff_hot below 20 MHz, and code 0 drooped to -0.90 dB
+       at ff_cold, because the x-to-O path lags about 2.4 ns and gm·Rx was
+       set at 1.83 to 1.86 to flatten code 2 alone.
+     - serious
+     - A 169 Ohm rppd resistor in series with the 20 pF cancels the lag at
+       every code, gm·Rx returns to 1.94 to 1.97, the first z mirror leaves
+       weak inversion, and the servo's target re-centres the poles (design
+       note 25).
+     - own rows ap_mag_codes_hi, ap_mag_codes_lo and their 30-sample rows at
+       every corner; the model carries Rz (model_f90)
+     - now
+   * - R-30
+     - At ff_cold VOUT dipped to 0.80 V for 25 ns during wake-up, two false
+       edges for a slicer, because the servo's bias family came up 0.6 us
+       after the others, the buffer's sink led its gate and N2 led N1. In
+       power-down VOUT floated and the hold gates hung the 20 pF on VIN.
+     - serious
+     - O, X and VOUT are held at LVL, VIN low-passed through 5 kOhm, until a
+       bias-good signal from the servo's own replica and the x stage's bias
+       releases them. N1 and N2 rest on X in power-down, and the sink follows
+       its bias through 100 kOhm (design note 27). VOUT's hold has a level of
+       its own, since a shared one closed a loop that stopped the awake
+       operating point from converging. The excursion fell from 938 to
+       151 mV at its worst corner, and the rest is a dip before the release.
+     - own row wake_excursion, in signoff/pending; wake, idd_pd
      - partly
+   * - R-31
+     - VOUT - VIN ran from +13.8 to -68.1 mV in all-pass and to -90.3 mV in
+       low-pass mode (R-21).
+     - medium
+     - Two stacked half-scale replicas of the x stage drive an auxiliary
+       input pair of the buffer, at DC only (design note 26). gm·Rx, a and
+       the buffer's phase margin did not move.
+     - own rows dc_level_ap, dc_level_lp, dc_level_ap_mc; tl and buf rows
+     - now
+   * - R-32
+     - VCP and VCN in seatune_ccii, NA, NB and LB in seatune_ref and VM in
+       seatune_camp had no clamp in power-down, against the README's claim,
+       and the servo's weak pull-up saw 4.36 V at ff_cold with a node 0.76 V
+       below VSS.
+     - medium
+     - Each has a clamp, and 0.6 pF on the servo's start-up node keeps the
+       pull-up's channel charge from kicking it below VSS. The wake bench
+       keeps its 1 TOhm shunt, because nodes between two off devices still
+       float and the powered-down operating point with O at VDD fails at
+       ss_cold without it.
+     - ``make soa`` (doc/records/soa.txt)
+     - partly
+   * - DR-19
+     - Raising gm·Rx to 2a lowers every -90 degree point by about 6%, which
+       analysis put near 7.7 to 7.8 MHz for code 7 at ss_hot.
+     - serious
+     - gm·Rx at 2a with the lag cancelled, and the servo's target set so that
+       both pole rows keep their margins under 30 samples (design note 25).
+     - ap_pole_code0_mc_corners, ap_pole_code7_mc_corners, with the margins
+       in the README
+     - now
+   * - DR-20
+     - Direct transfer by tying O to VIN loads the input with 20 pF behind the
+       hold gate.
+     - serious
+     - Belongs to the direct modes, which are not built yet. The held level
+       LVL of R-30 is the node that those modes will hold O at.
+     - not yet covered
+     - later
+   * - DR-21
+     - The phase rows of the direct modes as first written are out of reach,
+       because the TA's lag is doubled with the loop through O open.
+     - serious
+     - Belongs to the direct modes, which are not built yet.
+     - not yet covered
+     - later
+   * - DR-22
+     - A closed-loop x stage divides Rx by its loop gain, and a replica inside
+       the buffer's feedback costs about 30 degrees of phase margin.
+     - serious
+     - The correction acts at DC only, through an auxiliary input pair whose
+       gates carry no signal (R-31, design note 26).
+     - dc_level rows with tl (gmrx_ap, gmrx_lp) and buf_pm
+     - now
+   * - DR-23
+     - At code 7 at the fastest corner the uncancelled lag, the spread of
+       gm·Rx and the tilt of 1 + a against 2a stack to 1.1 to 1.3 dB against
+       a ±1.0 dB corner budget, and mismatch adds about 0.9 dB.
+     - medium
+     - ±1.0 dB at each corner is the design target, and the rows hold ±1.5 dB
+       at every corner and over 30 samples at every corner.
+     - ap_mag_codes_hi, ap_mag_codes_lo and their 30-sample rows
+     - now
+
 
 3. Departures from the specification
 ====================================

@@ -130,86 +130,94 @@ SystemVerilog, no Icarus reset test, no OpenROAD flow and no logic fault in this
 ## 3. Results
 
 The table below holds the figures of the last sign-off run, `signoff run signoff/seatune.toml`
-as `.ci/run` made it on a clean clone of commit 924beed with an empty HOME (exit 0, 149 tests passed,
-26 min 31 s on 8 cores). Every bench ran the conveyor core (seatune_ta, seatune_ccii, seatune_camp) from its
-extracted layout, with capacitance only, and the other blocks from their schematics with estimated
-wire loads. Only model_f90 reads the model, against the transistors. Each figure is the worst over
-the corners that its row covers, the corner is named, and the margin is the distance to the limit
-there. The datasheet (doc/datasheet.rst) gives the same rows with the model's parameters,
-distortion and noise, and the plots.
+as `.ci/run` made it on a clean clone of commit d223ece with an empty HOME (exit 0, 150 tests passed, 35 min 0 s on 8 cores, 254.6 core-minutes of user time). Every
+bench ran the conveyor core (seatune_ta, seatune_ccii, seatune_camp) from its extracted layout,
+with capacitance only, and the other blocks from their schematics with estimated wire loads.
+Only model_f90 reads the model, against the transistors. The typical column is the figure at tt,
+or the worst of the 30 samples at tt for a mismatch row. The worst column is the worst over the
+corners that the row covers, and the margin is the distance to the limit there.
 
-| row | figure | limit | worst | where | margin | status |
-|-----|--------|-------|-------|-------|--------|--------|
-| ap_pole_code0 | all-pass -90 degree frequency, code 0 | at most 2 MHz | 1.830 MHz | ff_cold | 0.170 MHz (8.5%) | met |
-| ap_pole_code7 | all-pass -90 degree frequency, code 7 | at least 8 MHz | 8.523 MHz | ss_hot | 0.523 MHz (6.5%) | met |
-| ap_mag_hi | all-pass magnitude, 100 kHz to 20 MHz, highest | at most 1.5 dB | 0.752 dB | ff_hot | 0.75 dB | met |
-| ap_mag_lo | all-pass magnitude, 100 kHz to 20 MHz, lowest | at least -1.5 dB | -0.164 dB | ss_hot | 1.34 dB | met |
-| ap_mag_hi_mc | as ap_mag_hi, 30 mismatch samples at tt | at most 1.5 dB | 1.103 dB | tt sample 13 | 0.40 dB | met |
-| ap_mag_lo_mc | as ap_mag_lo, 30 mismatch samples at tt | at least -1.5 dB | -0.323 dB | tt sample 26 | 1.18 dB | met |
-| ap_mag_hi_mc_corners | as ap_mag_hi, 30 samples at every corner (own row) | at most 1.5 dB | 1.339 dB | ff_hot sample 13 | 0.16 dB | met |
-| ap_mag_lo_mc_corners | as ap_mag_lo, 30 samples at every corner (own row) | at least -1.5 dB | -0.759 dB | ss_cold sample 26 | 0.74 dB | met |
-| ap_pole_code0_mc_corners | as ap_pole_code0, 30 samples at every corner (own row) | at most 2 MHz | 1.980 MHz | ff_cold sample 10 | 0.020 MHz (1.0%) | met |
-| ap_pole_code7_mc_corners | as ap_pole_code7, 30 samples at every corner (own row) | at least 8 MHz | 8.169 MHz | ss_hot sample 24 | 0.169 MHz (2.1%) | met |
-| lp_gain | low-pass gain at 100 kHz, worst code | within ±0.5 dB | -0.342 dB | ss_hot | 0.16 dB | met |
-| thd | THD, 100 mVpp at 1 MHz, code 2 | at most -40 dBc | -53.83 dBc | ss_hot | 13.8 dB | met |
-| idd_active | supply current awake, worst code and mode | at most 2.4 mA | 2.006 mA | tt only | 0.39 mA (16%) | met |
-| idd_pd | supply current powered down | at most 2 uA | 0.015 uA | ff_hot | 1.99 uA | met |
-| wake | wake-up to 3 degrees at 4 MHz | at most 5 us | 1.5 us | tt | 3.5 us | met |
-| startup | supply ramp of 10 us to 3 degrees at 4 MHz (own row) | at most 20 us | 8.0 us | ss_hot | 12 us | met |
-| buf_pm | buffer phase margin into 2 pF | at least 55 deg | 70.1 deg | ff_hot | 15.1 deg | met |
-| loop_pm | the section's own loop at code 7, broken at O (own row) | at least 55 deg | 70.1 deg | ff_hot | 15.1 deg | met |
-| tl_peak | translinear transfer peaking to 1 GHz | at most 2 dB | 0.146 dB | ff_hot | 1.85 dB | met |
-| servo_pm | gm servo phase margin | at least 55 deg | 63.8 deg | ss_cold | 8.8 deg | met |
-| b_code7 | B at code 7 with the CCII's z output on its input (own row) | 2.640 to 2.693 | 2.6437 | ff_hot | 0.0037 (0.14%) | met |
-| job_typ | whole macro, all-pass phase at 4 MHz | -102 to -80 deg | -88.8 deg | tt only | 8.8 deg | met |
-| job_corners | as job_typ at every corner | -108 to -67 deg | -102.9 deg | ss_hot | 5.1 deg | met |
-| job_lp_typ | whole macro, low-pass phase at 4 MHz | -52 to -40 deg | -44.0 deg | tt only | 4.0 deg | met |
-| job_lp_corners | as job_lp_typ at every corner | -55 to -34 deg | -52.9 deg | ss_hot | 2.1 deg | met |
-| dc_level_ap | VOUT - VIN at DC, all-pass (own row) | within ±20 mV | -68.1 mV | ff_hot | -48.1 mV | pending |
-| dc_level_lp | VOUT - VIN at DC, low-pass (own row) | within ±20 mV | -90.3 mV | ff_hot | -70.3 mV | pending |
-| model_f90 | model against transistors, -90 degree frequency, worst of eight codes | at most 5% | 0.32% | ff_hot | 4.68% | met |
-| thd_stretch | THD, stretch | at most -50 dBc | -53.83 dBc | ss_hot | 3.8 dB | met |
-| noise_stretch | input noise, 100 kHz to 10 MHz, .noise estimate | at most 200 uVrms | 136.0 uVrms | ss_hot | 64 uVrms | met |
+| row | figure | limit | typical (tt) | worst | where | margin | status |
+|-----|--------|-------|--------------|-------|-------|--------|--------|
+| ap_pole_code0 | all-pass -90 degree frequency, code 0 | at most 2 MHz | 1.402 MHz | 1.781 MHz | ff_cold | 0.219 MHz (10.9%) | met |
+| ap_pole_code7 | all-pass -90 degree frequency, code 7 | at least 8 MHz | 10.64 MHz | 8.579 MHz | ss_hot | 0.579 MHz (7.2%) | met |
+| ap_mag_hi | all-pass magnitude, 100 kHz to 20 MHz, code 2, highest | at most 1.5 dB | -0.159 dB | 0.137 dB | ff_hot | 1.363 dB | met |
+| ap_mag_lo | as ap_mag_hi, lowest | at least -1.5 dB | -0.248 dB | -0.546 dB | ss_cold | 0.954 dB | met |
+| ap_mag_hi_mc | as ap_mag_hi, 30 mismatch samples at tt | at most 1.5 dB | 0.665 dB | 0.665 dB | tt sample 30 | 0.835 dB | met |
+| ap_mag_lo_mc | as ap_mag_lo, 30 mismatch samples at tt | at least -1.5 dB | -0.733 dB | -0.733 dB | tt sample 24 | 0.767 dB | met |
+| ap_mag_hi_mc_corners | as ap_mag_hi, 30 samples at every corner (own) | at most 1.5 dB | 0.665 dB | 0.820 dB | ff_hot sample 30 | 0.680 dB | met |
+| ap_mag_lo_mc_corners | as ap_mag_lo, 30 samples at every corner (own) | at least -1.5 dB | -0.733 dB | -1.192 dB | ss_cold sample 24 | 0.308 dB | met |
+| ap_mag_codes_hi | all-pass magnitude, every code, highest (own) | at most 1.5 dB | -0.141 dB | 0.550 dB | ff_hot | 0.950 dB | met |
+| ap_mag_codes_lo | all-pass magnitude, every code, lowest (own) | at least -1.5 dB | -0.254 dB | -0.794 dB | ss_cold | 0.706 dB | met |
+| ap_mag_codes_hi_mc_corners | as ap_mag_codes_hi, 30 samples at every corner (own) | at most 1.5 dB | 0.665 dB | 1.047 dB | ff_hot sample 30 | 0.453 dB | met |
+| ap_mag_codes_lo_mc_corners | as ap_mag_codes_lo, 30 samples at every corner (own) | at least -1.5 dB | -0.748 dB | -1.350 dB | ss_cold sample 24 | 0.150 dB | met |
+| ap_pole_code0_mc_corners | as ap_pole_code0, 30 samples at every corner (own) | at most 2 MHz | 1.536 MHz | 1.979 MHz | ff_cold sample 13 | 0.021 MHz (1.1%) | met |
+| ap_pole_code7_mc_corners | as ap_pole_code7, 30 samples at every corner (own) | at least 8 MHz | 10.05 MHz | 8.182 MHz | ss_hot sample 21 | 0.182 MHz (2.3%) | met |
+| lp_gain | low-pass gain at 100 kHz, worst code | -0.5 to 0.5 dB | -0.226 dB | -0.374 dB | ss_hot | 0.126 dB | met |
+| thd | THD, 100 mVpp at 1 MHz, code 2 | at most -40 dBc | -58.44 dBc | -53.04 dBc | ss_hot | 13.04 dBc | met |
+| idd_active | supply current awake, worst code and mode | at most 2.4 mA | 2.181 mA | 2.181 mA | tt | 0.219 mA (9.1%) | met |
+| idd_pd | supply current powered down | at most 2 uA | -0.00354 uA | 0.017 uA | ff_hot | 1.983 uA | met |
+| wake | wake-up to 3 degrees at 4 MHz | at most 5 us | 1.500 us | 1.500 us | tt | 3.500 us | met |
+| wake_excursion | VOUT outside its settled band after PD falls (own) | at most 100 mV | 31.86 mV | 150.0 mV | ff_hot | -49.95 mV | pending |
+| startup | supply ramp of 10 us to 3 degrees at 4 MHz (own) | at most 20 us | 6.750 us | 8.000 us | ss_hot | 12.00 us | met |
+| buf_pm | buffer phase margin into 2 pF | at least 55 deg | 78.02 deg | 71.99 deg | ff_cold | 16.99 deg | met |
+| loop_pm | the section's own loop at code 7, broken at O (own) | at least 55 deg | 86.64 deg | 82.71 deg | ff_hot | 27.71 deg | met |
+| tl_peak | translinear transfer peaking to 1 GHz | at most 2 dB | 0.125 dB | 0.141 dB | ff_hot | 1.859 dB | met |
+| servo_pm | gm servo phase margin | at least 55 deg | 67.60 deg | 60.56 deg | ss_cold | 5.560 deg | met |
+| b_code7 | B at code 7 with the CCII's z output on its input (own) | 2.64 to 2.693 A/A | 2.649 A/A | 2.645 A/A | ff_hot | 0.0045 A/A (0.2%) | met |
+| job_typ | whole macro, all-pass phase at 4 MHz | -102 to -80 deg | -90.27 deg | -90.27 deg | tt | 10.27 deg | met |
+| job_corners | as job_typ at every corner | -108 to -67 deg | -90.27 deg | -104.3 deg | ss_hot | 3.686 deg | met |
+| job_lp_typ | whole macro, low-pass phase at 4 MHz | -52 to -40 deg | -44.66 deg | -44.66 deg | tt | 4.660 deg | met |
+| job_lp_corners | as job_lp_typ at every corner | -55 to -34 deg | -44.66 deg | -53.32 deg | ss_hot | 1.678 deg | met |
+| dc_level_ap | VOUT - VIN at DC, all-pass (own) | -20 to 20 mV | -0.061 mV | -3.303 mV | ss_cold | 16.70 mV | met |
+| dc_level_lp | VOUT - VIN at DC, low-pass (own) | -20 to 20 mV | -4.245 mV | -11.47 mV | ff_hot | 8.530 mV | met |
+| dc_level_ap_mc | VOUT - VIN at DC, all-pass, 30 samples at tt (own) | -30 to 30 mV | -20.33 mV | -20.33 mV | tt sample 24 | 9.670 mV | met |
+| model_f90 | model against transistors, -90 degree frequency, worst of eight codes | at most 5 % | 0.292 % | 0.338 % | ff_hot | 4.662 % | met |
+| thd_stretch | THD, stretch | at most -50 dBc | -58.44 dBc | -53.04 dBc | ss_hot | 3.045 dBc | stretch, met |
+| noise_stretch | input noise, 100 kHz to 10 MHz, .noise estimate | at most 200 uVrms | 118.5 uVrms | 143.6 uVrms | ss_hot | 56.42 uVrms | stretch, met |
 
-The verdict of that run is SIGNOFF OPEN, and each drawn cell's own configuration
-(signoff/seatune_ta.toml, seatune_ccii.toml, seatune_camp.toml) ends in SIGNOFF PASS in the same
-run: zero DRC errors, an LVS match, and its block row on the extracted netlist at tt, ss_hot and
-ff_cold (TA gm 0.489 to 0.670 mS, CCII y-to-x gain 0.978 to 0.982, B at code 7 2.662 to 2.667).
-The planted layout fault (every guard ring tied to its rail) is caught by LVS of seatune_ccii. The
-two planted circuit faults of signoff/seatune.toml are caught by their rows: the x stage's NMOS
-bodies returned to VSS drop a to about 0.82 and fail lp_gain (and move the model's a, Rx and
-gm·Rx), and B1 and B2 crossed at the bias bank's instance run code 2 as code 4 and fail
-ap_mag_hi at ff_hot.
-The own layout-rule rows read an LU.b margin of 18.1 um or more and no line wide enough for the
-wide-line spacing rules in any drawn cell.
+The verdict of that run is SIGNOFF OPEN, with wake_excursion the only failing row, and each drawn
+cell's own configuration (signoff/seatune_ta.toml, seatune_ccii.toml, seatune_camp.toml) ends in
+SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and its block row on the extracted
+netlist. The planted layout fault (every guard ring tied to its rail) is caught by LVS of
+seatune_ccii. The two planted circuit faults of signoff/seatune.toml are caught by their rows:
+the x stage's NMOS bodies returned to VSS drop a to about 0.82 and fail lp_gain (and move the
+model's a, Rx and gm·Rx), and B1 and B2 crossed at the bias bank's instance run code 2 as code 4
+and fail job_typ. The own layout-rule rows read an LU.b margin of 18.1 um or more and no line
+wide enough for the wide-line spacing rules in any drawn cell.
 
-The magnitude rows hold code 2, as the specification asks. At codes 5 to 7 the in-loop lags lift
-the magnitude at VOUT to +1.30 to +3.06 dB below 20 MHz at every corner (datasheet section 6,
-R-28), and at code 0 a 100 mVpp tone at 1 MHz gives -40.8 dBc at tt and -37.9 dBc at ss_hot
-(R-27). Both lie outside what the rows hold.
+Every code is now an all-pass. Over the eight codes the magnitude at VOUT stays within -0.79 dB
+(ss_cold, code 7) and +0.55 dB (ff_hot, code 7) at the five corners, and within -1.35 and
++1.05 dB over 30 samples at every corner. The spread left is that of the transistor lag against
+Rz·C over the corners: ff_hot stays a little under-cancelled and ss_cold a little over-cancelled
+(design note 25).
 
-Four rows are met by a thin margin. The code-0 pole over the mismatch samples at ff_cold and the
-code-7 pole at ss_hot leave 1.0% and 2.1%, because the five corners and 30 samples fill the window
-to within about 3% (design note 15). B at code 7 sits 0.14% above its lower bound at ff_hot,
-from the CCII's z sink on the B amplifier's input (design note 14). The highest all-pass magnitude
-over the samples at every corner leaves 0.16 dB.
+Four rows are met by a thin margin. The code-0 pole over the samples at ff_cold and the code-7
+pole at ss_hot leave 1.1% and 2.3%, against 1.0% and 2.1% before this design. The five corners
+and 30 samples fill the window to within about 3.4%, so the 5% at each end that was aimed at is
+out of reach with C at 20 pF, and the servo's target places the two margins as shown. The lowest
+magnitude over every code under the samples at ss_cold leaves 0.15 dB. B at code 7 sits 0.2%
+above its lower bound at ff_hot (design note 14).
+
+wake_excursion stands in signoff/pending. VOUT stays held at VIN's DC level until the bias-good
+signal releases it, but before that release, as IRX arrives, the x stage's pull-down gate N2
+leads N1 by about 40 ns and drags X, and with it the held nodes, by up to 150 mV at ff_hot and
+146 mV at ss_cold (design note 27). Eight attempts are recorded there.
 
 Further figures of the same run are listed below.
 
 | figure | value | run |
 |--------|-------|-----|
-| VOUT - VIN at DC, all-pass | +13.8 mV (ss_cold) to -68.1 mV (ff_hot), -22.2 mV at tt | ap bench |
-| VOUT - VIN at DC, low-pass | +5.6 mV (ss_cold) to -90.3 mV (ff_hot), -34.3 mV at tt | lp bench |
-| largest VOUT excursion from its settled band after PD falls | 3 mV (ss_cold) to 938 mV (ff_cold), 365 mV at tt | wake bench, excursion_mv |
-| low-pass response at 20 MHz, code 2 | -16.6 dB (ff_cold) to -39.7 dB (ss_hot) | lp bench |
-| y-to-x gain a, all-pass and low-pass states | 0.982 to 0.985, and 0.966 (ss_hot) to 0.982 | tl bench |
+| VOUT - VIN at DC, all-pass | -0.06 mV (tt) to -3.30 mV (ss_cold) | ap bench |
+| VOUT - VIN at DC, low-pass | -4.2 mV (tt) to -11.5 mV (ff_hot) | lp bench |
+| largest VOUT excursion from its settled band after PD falls | 31.9 mV (tt), 71.0 (ss_hot), 145.9 (ss_cold), 85.3 (ff_cold), 150.0 mV (ff_hot) | wake bench, excursion_mv |
+| low-pass response at 20 MHz, code 2 | -15.4 dB (ff_cold) to -26.1 dB (ss_hot), -19.4 dB at tt | lp bench |
+| y-to-x gain a, all-pass and low-pass states | 0.982 to 0.985, and 0.967 (ss_hot) to 0.983 | tl bench |
+| gm·Rx, all-pass and low-pass states | 1.940 (ff_cold) to 1.970, and 0.940 to 0.974 | tl bench |
 
-VOUT follows VIN within the DC levels above, not within 20 mV. The offset is the x stage's, whose
-follower and output VGS move apart with temperature and process (design note 19), and the rows
-dc_level_ap and dc_level_lp stand in signoff/pending. The wake-up excursion is a dip of VOUT while
-the x stage biases up, after O and X have been held at VIN in power-down (design note 17). The plan
-asks a of 0.97 or more, and the low-pass state reads 0.966 at ss_hot (design note 20,
-doc/records/x_gain_lp.txt).
+The low-pass response flattens above a zero, at -15.4 dB at ff_cold, because gm·Rx sits below a
+in low-pass mode and the lead resistor adds a zero of its own. The plan asks a of 0.97 or more,
+and the low-pass state reads 0.967 at ss_hot (design note 20).
 
 The runs too long for CI are recorded in doc/records/, each with the command that made it, on the
 extracted core. At the six crossings of the ranges no locked row is missed, and no biased device of
