@@ -511,9 +511,9 @@ correction (design note 26).
 
 The all-pass response at VOUT for every code at tt is shown below (model
 bench's whole-macro AC, `signoff sim signoff/seatune.toml model --corner tt`,
-extracted). The plot is made by `make figures`, and was not made again for
-this design: it shows the design before the lead resistor, whose magnitude
-rose above the pole at the higher codes.
+extracted, `make figures`). Every code is flat to 20 MHz, and above the
+band the higher codes rise to about +2 dB near 80 MHz, where the lead zero
+outruns the loop's lag.
 
 .. image:: figures/allpass.png
    :width: 80%
@@ -585,9 +585,11 @@ corner (ap bench of the sign-off run named in the README, extracted).
      - +0.55 / -0.17
 
 The low-pass response at code 2 and tt is shown below, from the same run
-(extracted) with the model's curve over it. The zero at about 25 MHz comes
+(extracted) with the model's curve over it. The notch near 28 MHz comes
 from setting gm·Rx slightly below a, which cancels the loop's excess phase
-near the pole.
+near the pole. Above it the lead resistor's zero lifts the response again, to
+about -8 dB at 100 MHz, and at 20 MHz the low-pass response reads -15.4 dB
+(ff_cold) to -26.1 dB (ss_hot).
 
 .. image:: figures/lowpass.png
    :width: 80%
@@ -910,6 +912,9 @@ The kit rates VGS to 3.3 V for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more,
 and every device whose gate or drain swings rail to rail has those lengths.
 Operation from 3.3 to 3.6 V lies outside that rating, and so do the wake-up
 and power-down edges: at 3.6 V every rail-to-rail device sees the supply, and
-216 of 431 devices exceed 3.3 V at some instant (doc/records/soa.txt). The kit
+260 of 487 devices exceed 3.3 V at some instant (doc/records/soa.txt). At
+ss_cold the bias bank's IRX and ITA mirror units reach 3.60 V of VDS on a
+3.0 V supply as the holds release during wake-up, a node about 0.6 V below
+VSS whose cause has not been traced. The kit
 gives no lifetime for a part run from 3.3 to 3.6 V, and this design claims
 none.

@@ -124,8 +124,8 @@ The findings, with their severity, fix and coverage, are listed below.
      - Rail-to-rail devices have L of 0.6 um (NMOS) and 0.5 um (PMOS) or more,
        the CCII's NMOS z cascode among them. The README states that 3.3 to
        3.6 V and the power-down edges lie outside the kit's rating.
-     - ``make soa`` (doc/records/soa.txt: 216 of 431 devices above 3.3 V at
-       some instant, largest 4.36 V)
+     - ``make soa`` (doc/records/soa.txt: 260 of 487 devices above 3.3 V at
+       some instant, largest 3.878 V at ff_cold)
      - now
    * - DR-10
      - Headroom at ss, 105 C, low R and 3.0 V.
@@ -356,7 +356,9 @@ The findings, with their severity, fix and coverage, are listed below.
        pull-up's channel charge from kicking it below VSS. The wake bench
        keeps its 1 TOhm shunt, because nodes between two off devices still
        float and the powered-down operating point with O at VDD fails at
-       ss_cold without it.
+       ss_cold without it. The terminal-voltage record now finds the IRX and
+       ITA mirror units' cascode sources about 0.6 V below VSS at ss_cold as
+       the holds release, which is not yet traced.
      - ``make soa`` (doc/records/soa.txt)
      - partly
    * - DR-19

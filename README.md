@@ -229,10 +229,14 @@ tone settle within one period of 0.25 us, with excursions of up to 98 mV at ff_h
 The kit rates VGS to 3.3 V for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more, and every device
 whose gate or drain swings rail to rail has those lengths. Operation from 3.3 to 3.6 V lies outside
 that rating, and so do the wake-up and power-down edges. The terminal-voltage record (soa.txt)
-finds 216 of 431 devices above 3.3 V at some instant: at 3.6 V every rail-to-rail device sees the
-supply, and during the power-down edges some nodes swing past the rails, the largest figure being
-4.36 V across the servo's weak pull-up at ff_cold. The kit rates these devices to 3.3 V only,
-so the kit gives no lifetime for a part run from 3.3 to 3.6 V, and this design claims none.
+finds 260 of 487 devices above 3.3 V at some instant: at 3.6 V every rail-to-rail device sees the
+supply, and the largest figure is 3.878 V (a bias-bank inverter at ff_cold, 0.28 V past the
+supply). At ss_cold the IRX and ITA mirror units of the bias bank reach 3.60 V of VDS on a 3.0 V
+supply at 2.21 us, as the holds release during wake-up, so their cascode source nodes swing about
+0.6 V below VSS. That is past the 0.3 V outside the rails that the design allows, and its cause has
+not been traced. The 4.36 V across the servo's weak pull-up of the design before is gone. The kit
+rates these devices to 3.3 V only, so the kit gives no lifetime for a part run from 3.3 to 3.6 V,
+and this design claims none.
 
 The design notes (doc/design_notes.rst) keep the failures met on the way, with their causes and
 fixes, and doc/design_review.rst keeps the review findings with their covering rows and runs.
