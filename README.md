@@ -245,6 +245,9 @@ fixes, and doc/design_review.rst keeps the review findings with their covering r
 
 The tools that the project needs are on the machine: `signoff` on PATH, the kit under
 `$PDK_ROOT`, ngspice 45, xschem, Magic and a Python with the klayout module in `$PYTHON_EXE`.
+The project's own Python packages (numpy, pytest, matplotlib for the plots) go into a virtual
+environment under build/venv, which `make setup` creates from the system's python3 and every
+target that needs it makes first, so a system Python that refuses pip installs is no obstacle.
 Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN
 means that every failing item stands in signoff/pending, which CI prints.
 
