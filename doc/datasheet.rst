@@ -597,9 +597,7 @@ about -8 dB at 100 MHz, and at 20 MHz the low-pass response reads -15.4 dB
 The -90 degree frequency at X against code at the five corners, and against
 temperature at tt, ss and ff from the model sweep with the transistors'
 corner points, is shown below (`make model-sweep`, extracted, model and
-transistors). The sweep was not run again for the present design, so the plot
-and doc/records/model_sweep.txt show the design before the lead resistor and
-the servo target of 7.29 uA, whose poles sat about 1% higher.
+transistors), run again on the present design after the sign-off run.
 
 .. image:: figures/pole_temperature.png
    :width: 100%
