@@ -590,8 +590,9 @@ def fit_lag(f, h, span=F_FIT):
 def fit_series_rc(f, y, span=F_FIT):
     """[r, c] of a resistor in series with a capacitor, 1/y = r + 1/(s c),
     by least squares over span."""
-    w = 2 * math.pi * f[band(f, span)]
-    z = 1 / y[band(f, span)]
+    m = band(f, span)
+    w = 2 * math.pi * f[m]
+    z = 1 / y[m]
     r = float(np.mean(z.real))
     inverse_c = float(-np.sum(z.imag / w) / np.sum(1 / w ** 2))
     return [r, 1 / inverse_c]
