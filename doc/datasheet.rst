@@ -899,9 +899,16 @@ is forced low in power-down. It has no hysteresis, because both forms that
 were tried left the awake operating point without convergence (design
 note 27). After PD falls the section reaches 3 degrees of its settled phase
 at 4 MHz within 1.5 us. The code and mode can be changed
-under signal: code and mode steps under a 4 MHz tone settle within one period
-(doc/records/code_step.txt). With IREF open the macro does not bias
-(doc/records/iref_open.txt).
+under signal: the phase of a 4 MHz tone settles within one period of 0.25 us
+after every code and mode step at the five corners, with VOUT up to 86.7 mV
+from its mean before the step, the tone included, at ff_hot
+(doc/records/code_step.txt, ``make code-step``, extracted core). After a mode
+change VOUT's DC level, which differs between the modes, settles through the
+buffer's DC correction, more slowly than the tone's phase. With IREF open the
+macro does not bias (doc/records/iref_open.txt, ``make iref-open``, extracted
+core): the hold gates keep O within 1 mV of VIN's DC level whether O starts at
+VSS or at VDD, and the macro draws 6.7 to 113 uA. At ff_hot from O at VDD,
+VOUT ends at 2.81 V and VIN sits 107 mV above its source behind 1 kOhm.
 
 9. Voltage rating
 =================

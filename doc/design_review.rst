@@ -15,7 +15,7 @@ one review of the first cut. Each works a concrete case through the design
 definitions and run time) and shows the fault. The reviews of the plan gave
 DR-1 to DR-18 and the mismatch case R-19, and the review of the first cut gave
 R-20 to R-26. R-27 and R-28 come from the model bench's figures over the codes.
-A reading of the signed-off design gave R-29 to R-32, and a second review of
+A reading of the signed-off design gave R-29 to R-33, and a second review of
 the plan beyond the specification gave DR-19 to DR-23, of which DR-19, DR-22
 and DR-23 concern this step and DR-20 and DR-21 the direct modes.
 The table keeps each finding with its fix and the bench, row or run that
@@ -152,16 +152,20 @@ The findings, with their severity, fix and coverage, are listed below.
        weak pull-up, code and LP are gated by PD, and no pin has a resistor
        pull.
      - idd with pins at the rails; ``make iref-open``
-       (doc/records/iref_open.txt: the macro does not bias, and O stays at
-       the rail where it started)
+       (doc/records/iref_open.txt: the macro does not bias and draws 6.7 to
+       113 uA, and the hold gates keep O within 1 mV of VIN's DC level; at
+       ff_hot from O at VDD, VOUT ends at 2.81 V)
      - now
    * - DR-13
      - Switching mirror gates shares charge and steps the output.
      - low
      - Codes and modes steer drain currents in the bias bank and the B
        amplifier.
-     - job; ``make code-step`` (doc/records/code_step.txt: every step settles
-       within one period, excursions up to 98 mV)
+     - job; ``make code-step`` (doc/records/code_step.txt: the phase of a
+       4 MHz tone settles within one period after every step, excursions up
+       to 86.7 mV). After a mode change VOUT's DC level, which differs between
+       the modes, settles through the buffer's DC correction, more slowly than
+       the tone's phase.
      - now
    * - DR-14
      - Wake phase picks up the DC ramp, IREF counted in VDD, power-down
@@ -361,6 +365,13 @@ The findings, with their severity, fix and coverage, are listed below.
        the holds release, which is not yet traced.
      - ``make soa`` (doc/records/soa.txt)
      - partly
+   * - R-33
+     - The documents gave a stale low-pass figure at 20 MHz and quoted IREF-open
+       and code-step records of earlier designs.
+     - low
+     - Figures from the sign-off run; both records re-run and quoted.
+     - ``make iref-open``, ``make code-step``; lp bench
+     - now
    * - DR-19
      - Raising gm·Rx to 2a lowers every -90 degree point by about 6%, which
        analysis put near 7.7 to 7.8 MHz for code 7 at ss_hot.

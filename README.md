@@ -14,7 +14,7 @@ and a transfer function
 Setting gm·Rx near 2 gives the all-pass and gm·Rx near 1 the low-pass, and B = (1 + code)/3 moves
 the pole. In low-pass mode gm·Rx is set slightly below the follower gain a, which places a zero at
 about twelve times the pole to cancel the loop's excess phase. Above that zero the low-pass response
-flattens, at -16.6 dB (ff_cold) to -39.7 dB (ss_hot) at 20 MHz in the lp bench of the sign-off
+flattens, at -15.4 dB (ff_cold) to -26.1 dB (ss_hot) at 20 MHz in the lp bench of the sign-off
 run in section 3.
 
 ## 1. Blocks
@@ -221,10 +221,17 @@ and the low-pass state reads 0.967 at ss_hot (design note 20).
 
 The runs too long for CI are recorded in doc/records/, each with the command that made it, on the
 extracted core. At the six crossings of the ranges no locked row is missed, and no biased device of
-the signal path comes within 50 mV of triode (crossings.txt). With IREF open the macro does not
-bias, and O stays at the rail where it started (iref_open.txt). Code and mode steps under a 4 MHz
-tone settle within one period of 0.25 us, with excursions of up to 98 mV at ff_hot
-(code_step.txt).
+the signal path comes within 50 mV of triode (crossings.txt). The next two records were made on
+the circuits of commit 1045325, the design of section 3 with the lead zero, the DC correction and
+the power-down hold. With IREF open the macro does not bias (iref_open.txt, tt, ss_cold and
+ff_hot, O started at VSS and at VDD). The hold gates keep O within 1 mV of VIN's DC level from
+either start, and the macro draws 6.7 to 113 uA. The two starts do not end alike: at ff_hot from O
+at VDD, VOUT ends at 2.81 V against 1.80 V and VIN sits 107 mV above its source behind 1 kOhm, and
+at tt the macro draws 52 uA against 33 uA. Under a 4 MHz tone the phase of the tone settles within
+one period of 0.25 us after every code and mode step at the five corners, with VOUT up to 86.7 mV
+from its mean before the step, the tone included, at ff_hot (code_step.txt). After a mode change
+VOUT's DC level, which differs between the modes, settles through the buffer's DC correction, more
+slowly than the tone's phase.
 
 The kit rates VGS to 3.3 V for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more, and every device
 whose gate or drain swings rail to rail has those lengths. Operation from 3.3 to 3.6 V lies outside
